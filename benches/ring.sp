@@ -1,0 +1,57 @@
+dunring ring: whole core from enable at mid code, figures by benches/ringmeas.py
+.include ../cells/dunring_core.sp
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* REFERENCE CURRENT, 1 uA behind 100 MOhm and 1 pF
+iref 0 iref 1u
+rref iref 0 100meg
+cref iref 0 1p
+
+* ENABLE AND CODE 64, real edges through 1 kOhm
+ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
+ren en_src en 1k
+vcode6 code6_src 0 pwl(0 0 1u 0 1.01u {vdd})
+rcode6 code6_src code6 1k
+rcode5 0 code5 1k
+rcode4 0 code4 1k
+rcode3 0 code3 1k
+rcode2 0 code2 1k
+rcode1 0 code1 1k
+rcode0 0 code0 1k
+
+* DUT
+xcore vdd 0 iref en code6 code5 code4 code3 code2 code1 code0
++ out1p out1n out2p out2n out3p out3n out4p out4n slice dunring_core
+
+* PIN LOADS
+cl1p out1p 0 5p
+cl1n out1n 0 5p
+cl2p out2p 0 5p
+cl2n out2n 0 5p
+cl3p out3p 0 5p
+cl3n out3n 0 5p
+cl4p out4p 0 5p
+cl4n out4n 0 5p
+
+* SLICE INTO A KIT FLIP-FLOP, divide by two
+xff slice ffd en 0 0 vdd vdd ffq sky130_fd_sc_hd__dfrtp_1
+xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(en) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) i(vsupply) v(ffq)
+tran 20n 1.01m 0 50n
+let en = v(en)
+let d1 = v(out1p) - v(out1n)
+let d2 = v(out2p) - v(out2n)
+let d3 = v(out3p) - v(out3n)
+let d4 = v(out4p) - v(out4n)
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat en d1 d2 d3 d4 i(vsupply)
+meas tran ff_edges trig v(ffq) val=0.9 rise=1 targ v(ffq) val=0.9 rise=11
+echo "ff_period_us = $&ff_edges"
+.endc
+.end

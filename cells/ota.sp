@@ -1,0 +1,28 @@
+.subckt ota INP INN OUT IOTA VDD VSS
+
+* BIAS
+XM1 IOTA IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 uA from IOTA
+XM2 tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, 1 uA
+
+* INPUT PAIR
+XM3 dm INN tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 o1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* MIRROR
+* Each mirror device sits on a triode foot gated from dm. The output stage repeats
+* the same stack twice, so it matches the mirror for zero systematic offset and
+* its foot caps the sink current near 2 uA, which the VCTL clamp can overcome.
+XM5 dm dm fa VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 fa dm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 o1 dm fb VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 fb dm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT STAGE
+XM9 OUT IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load, 1 uA
+XM10 OUT o1 fc VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11 fc dm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* COMPENSATION
+XR1 OUT cz VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XC1 cz o1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends
