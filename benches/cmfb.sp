@@ -41,7 +41,7 @@ c2n w2n 0 5p
 
 .control
 set num_threads=1
-save wp wn cmdut
+save wp wn w0p w0n cmdut
 ac dec 100 100 100meg
 let h = (v(wp) + v(wn)) / 2 / v(cmdut)
 let loop = h / (1 - h)
@@ -53,5 +53,18 @@ let ugf_khz = ugf / 1e3
 let pm_deg = 180 + phase_ugf
 echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
+
+* COMMON MODE AROUND THE RING
+* The crossed closing wire does not invert the common mode, so four sections in a row must not
+* pass it on with gain at any phase: the peak of the section's common-mode transfer, to the
+* fourth power, bounds that loop.
+alter vcmdut ac=0
+alter vinp ac=1
+alter vinn ac=1
+ac dec 100 1k 10meg
+let hcm = mag((v(wp) + v(wn)) / (v(w0p) + v(w0n)))
+meas ac cm_peak max hcm
+let cm_ring_gain = cm_peak^4
+echo "cm_ring_gain = $&cm_ring_gain"
 .endc
 .end

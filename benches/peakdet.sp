@@ -1,7 +1,7 @@
 peakdet balance against eight-phase sines
 .option num_threads=1
 
-.param vcm=0.4 freq=120k amp=0.1 rsrc=20k
+.param vcm=0.4 dcm=0 freq=120k amp=0.1 rsrc=20k
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ idet idet 0 1u
 
 * RING OUTPUTS
 .subckt wsrc out phase=0
-vs src 0 sin({vcm} {amp/2} {freq} 0 0 {phase})
+vs src 0 sin({vcm+dcm} {amp/2} {freq} 0 0 {phase})
 rs src out {rsrc}
 cl out 0 5p
 .ends
@@ -31,45 +31,79 @@ xdut w1p w1n w2p w2n w3p w3n w4p w4n vsetp vsetn idet vdet vrep vdd 0 peakdet
 * The PI input resistor returns to a copy of VREP, which stands in for the
 * OTA's virtual ground.
 evg vg 0 vrep 0 1
-xrin vdet vg 0 sky130_fd_pr__res_high_po w=0.35 l=2000
+xrin vdet vg 0 sky130_fd_pr__res_high_po w=0.35 l=2500
 
 .control
 set num_threads=1
 save v(vdet) v(vrep)
 let amps = vector(3)
-let diffs = vector(3)
 let amps[0] = 0.08
 let amps[1] = 0.1
 let amps[2] = 0.12
-let k = 0
-foreach a 0.08 0.1 0.12
-  alterparam amp = $a
-  reset
-  tran 20n 75u 25u
-  let vd = v(vdet) - v(vrep)
-  meas tran vdiff avg vd from=25u to=75u
-  let diffs[k] = vdiff
-  let k = k + 1
+let diffs = vector(3)
+let balance = vector(3)
+let ripple = 0
+let slope = 0
+let vdiff_80_mv = 0
+let vdiff_100_mv = 0
+let vdiff_120_mv = 0
+
+* three amplitudes at each sine common mode; the window is three whole periods
+let j = 0
+foreach cm 0 0.02 -0.02
+  alterparam dcm = $cm
+  let k = 0
+  foreach a 0.08 0.1 0.12
+    alterparam amp = $a
+    reset
+    tran 20n 45u 20u
+    let vd = v(vdet) - v(vrep)
+    meas tran vdiff avg vd from=20u to=45u
+    let diffs[k] = vdiff
+    if j = 0 & k = 1
+      let ripple = vecmax(vd) - vecmin(vd)
+    end
+    let k = k + 1
+  end
+  if j = 0
+    let vdiff_80_mv = 1000*diffs[0]
+    let vdiff_100_mv = 1000*diffs[1]
+    let vdiff_120_mv = 1000*diffs[2]
+    let slope = (diffs[2] - diffs[0])/(amps[2] - amps[0])
+  end
+
+  * balance by linear interpolation in amplitude squared
+  if diffs[0]*diffs[1] le 0
+    let lo = 0
+  else
+    let lo = 1
+  end
+  let a2lo = amps[lo]^2
+  let a2hi = amps[lo+1]^2
+  let a2 = a2lo + (a2hi - a2lo)*(0 - diffs[lo])/(diffs[lo+1] - diffs[lo])
+  let balance[j] = 1000*sqrt(a2)
+  let j = j + 1
 end
-let vdiff_80_mv = 1000*diffs[0]
-let vdiff_100_mv = 1000*diffs[1]
-let vdiff_120_mv = 1000*diffs[2]
+
+let amp_balance_mv = balance[0]
+let amp_balance_cmp_mv = balance[1]
+let amp_balance_cmn_mv = balance[2]
+let shift_p = abs(balance[1] - balance[0])
+let shift_n = abs(balance[2] - balance[0])
+if shift_p gt shift_n
+  let cm_shift_pct = 100*shift_p/balance[0]
+else
+  let cm_shift_pct = 100*shift_n/balance[0]
+end
+let ripple_mv = 1000*ripple
 echo "vdiff_80_mv = $&vdiff_80_mv"
 echo "vdiff_100_mv = $&vdiff_100_mv"
 echo "vdiff_120_mv = $&vdiff_120_mv"
-
-* balance by linear interpolation in amplitude squared
-if diffs[0]*diffs[1] le 0
-  let lo = 0
-else
-  let lo = 1
-end
-let a2lo = amps[lo]^2
-let a2hi = amps[lo+1]^2
-let a2 = a2lo + (a2hi - a2lo)*(0 - diffs[lo])/(diffs[lo+1] - diffs[lo])
-let amp_balance_mv = 1000*sqrt(a2)
-let slope = (diffs[2] - diffs[0])/(amps[2] - amps[0])
 echo "amp_balance_mv = $&amp_balance_mv"
+echo "amp_balance_cmp_mv = $&amp_balance_cmp_mv"
+echo "amp_balance_cmn_mv = $&amp_balance_cmn_mv"
+echo "cm_shift_pct = $&cm_shift_pct"
 echo "slope_v_per_v = $&slope"
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end

@@ -35,23 +35,22 @@ cl3n out3n 0 5p
 cl4p out4p 0 5p
 cl4n out4n 0 5p
 
-* SLICE INTO A KIT FLIP-FLOP, divide by two
+* SLICE INTO A KIT FLIP-FLOP, divide by two as a load
 xff slice ffd en 0 0 vdd vdd ffq sky130_fd_sc_hd__dfrtp_1
 xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(en) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) i(vsupply) v(ffq)
+save v(en) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) i(vsupply) v(slice)
 tran 20n 1.01m 0 50n
 let en = v(en)
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 let d3 = v(out3p) - v(out3n)
 let d4 = v(out4p) - v(out4n)
+let slice = v(slice)
 set wr_singlescale
 set wr_vecnames
-wrdata ring.dat en d1 d2 d3 d4 i(vsupply)
-meas tran ff_edges trig v(ffq) val=0.9 rise=1 targ v(ffq) val=0.9 rise=11
-echo "ff_period_us = $&ff_edges"
+wrdata ring.dat en d1 d2 d3 d4 i(vsupply) slice
 .endc
 .end

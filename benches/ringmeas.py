@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-COLUMNS = ["time", "en", "d1", "d2", "d3", "d4", "i(vsupply)"]
+COLUMNS = ["time", "en", "d1", "d2", "d3", "d4", "i(vsupply)", "slice"]
 RECORD = "ring.dat"
 
 WINDOW_S = 300e-6         # settled window at the end of the record
@@ -60,6 +60,7 @@ def read_record(path):
         "en": data[:, 1],
         "outputs": [data[:, k] for k in range(2, 6)],
         "supply": data[:, 6],
+        "slice": data[:, 7],
     }
 
 
@@ -177,6 +178,10 @@ def analyse(record, window=WINDOW_S):
     grid = start + np.arange(cycles * SAMPLES_PER_CYCLE) / (SAMPLES_PER_CYCLE * freq)
     figures["idd_ua"] = -1e6 * np.mean(np.interp(grid, time, record["supply"]))
 
+    # the slicer's clock against the ring
+    sliced, _ = frequency(time[mask], record["slice"][mask])
+    figures["slice_error_pct"] = 100.0 * abs(sliced - freq) / freq
+
     # enable to 90% of the settled amplitude, worst output
     enable = enable_time(time, record["en"])
     settles = []
@@ -207,6 +212,7 @@ def report(figures):
         lines.append(f"amp_mv = {figures['amp_mv'][k]:.4f}")
         lines.append(f"thd_pct = {figures['thd_pct'][k]:.4f}")
     lines.append(f"t_settle_us = {figures['t_settle_us']:.4f}")
+    lines.append(f"slice_error_pct = {figures['slice_error_pct']:.4f}")
     return lines
 
 

@@ -31,12 +31,14 @@ def four_phase(lags=(45, 90, 135, 180), amplitude=0.1, offsets=(0.01, -0.01, 0.0
         outputs = [offset + (out - offset) * grow for out, offset in zip(outputs, offsets)]
     en = np.where(time >= ENABLE, 1.8, 0.0)
     supply = np.full_like(time, -supply_ua * 1e-6)
-    return {"time": time, "en": en, "outputs": outputs, "supply": supply}
+    sliced = 1.8 * (np.sin(2 * math.pi * FREQ * time - math.radians(180)) > 0)
+    return {"time": time, "en": en, "outputs": outputs, "supply": supply, "slice": sliced}
 
 
 def write_record(path, record, columns=None):
     columns = columns or ringmeas.COLUMNS
-    data = np.column_stack([record["time"], record["en"], *record["outputs"], record["supply"]])
+    data = np.column_stack([record["time"], record["en"], *record["outputs"], record["supply"],
+                            record["slice"]])
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in data:
@@ -63,6 +65,13 @@ def test_clean_ring_reads_its_figures():
     assert figures["phase_error_deg"] < 0.1
     assert figures["thd_pct"] == pytest.approx([0.0] * 4, abs=0.01)
     assert figures["idd_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["slice_error_pct"] < 0.1
+
+
+def test_slicer_at_half_the_ring_frequency_is_an_error():
+    record = four_phase()
+    record["slice"] = 1.8 * (np.sin(math.pi * FREQ * record["time"]) > 0)
+    assert ringmeas.analyse(record)["slice_error_pct"] == pytest.approx(50.0, abs=0.5)
 
 
 def test_third_harmonic_reads_as_thd():

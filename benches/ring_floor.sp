@@ -1,0 +1,73 @@
+dunring ring_floor: ring with VCTL held at its floor from enable must decay after the kick
+.include ../cells/ring.sp
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* REFERENCE CURRENT, 1 uA behind 100 MOhm and 1 pF
+iref 0 iref 1u
+rref iref 0 100meg
+cref iref 0 1p
+
+* ENABLE AND CODE 64, real edges through 1 kOhm
+ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
+ren en_src en 1k
+vcode6 code6_src 0 pwl(0 0 1u 0 1.01u {vdd})
+rcode6 code6_src code6 1k
+rcode5 0 code5 1k
+rcode4 0 code4 1k
+rcode3 0 code3 1k
+rcode2 0 code2 1k
+rcode1 0 code1 1k
+rcode0 0 code0 1k
+
+* FORCED CONTROL, VCM - 0.3 V
+vctl vctl_src 0 0.1
+rctl vctl_src vctl 10k
+
+* DUT
+xdac code6 code5 code4 code3 code2 code1 code0 en iref isec1 isec2 isec3 isec4
++ ifix1 ifix2 ifix3 ifix4 idet iota islc vcm vsetp vsetn vdd 0 dac
+xring out1p out1n out2p out2n out3p out3n out4p out4n z1p vctl vcm
++ isec1 isec2 isec3 isec4 ifix1 ifix2 ifix3 ifix4 vdd 0 ring
+xkick en z1p pre vdd 0 kick
+xslc out4p out4n slice islc vdd 0 slicer
+
+* LOADS: pins, detector and OTA bias stand-ins
+cl1p out1p 0 5p
+cl1n out1n 0 5p
+cl2p out2p 0 5p
+cl2n out2n 0 5p
+cl3p out3p 0 5p
+cl3n out3n 0 5p
+cl4p out4p 0 5p
+cl4n out4n 0 5p
+xdet out1p out1n out2p out2n out3p out3n out4p out4n vsetp vsetn idet vdet vrep vdd 0 peakdet
+rdet vdet 0 1meg
+rrep vrep 0 1meg
+riota iota vdd 1meg
+
+* SLICE INTO A KIT FLIP-FLOP, divide by two
+xff slice ffd en 0 0 vdd vdd ffq sky130_fd_sc_hd__dfrtp_1
+xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(out1p) v(out1n) v(pre)
+tran 20n 300u 0 50n
+let d1 = v(out1p) - v(out1n)
+meas tran kick_at when v(pre)=0.9 fall=1
+let early_from = kick_at + 5e-6
+let early_to = kick_at + 25e-6
+let late_from = kick_at + 180e-6
+let late_to = kick_at + 200e-6
+meas tran early_max max d1 from=$&early_from to=$&early_to
+meas tran early_min min d1 from=$&early_from to=$&early_to
+meas tran late_max max d1 from=$&late_from to=$&late_to
+meas tran late_min min d1 from=$&late_from to=$&late_to
+let kick_mv = 1e3 * (early_max - early_min) / 2
+let decay_ratio = (late_max - late_min) / (early_max - early_min)
+echo "kick_mv = $&kick_mv"
+echo "decay_ratio = $&decay_ratio"
+.endc
+.end

@@ -1,0 +1,101 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix that is in the design now. All were seen in ngspice on the schematic
+at tt unless the entry names another corner.
+
+Ring section
+------------
+
+Common mode settled at 0.27 V
+   The kit's binned models put width-scaled mirrors 20 to 40% off their drawn
+   ratio, and the CMFB needed a large input offset to absorb the current
+   error at z. Every ratio in the section is now made of repeated unit
+   devices, the top loads and CMFB tails come from ISEC, and the steered-off
+   -gm current is drawn from z, so the common mode sits within a few mV.
+
+Ring gain 1.70 with the negative conductance at its ceiling
+   A single w=0.42 l=20 cross-coupled device per side was far too strong,
+   because 0.15 Gm of negative conductance multiplies the ring gain by about
+   1.8. Each side is now a series stack (l=20 and l=10), which gives 1.45 at
+   tt with the floor at 0.70.
+
+Amplitude loop
+--------------
+
+Ring stopped in a mismatch sample
+   In fixed-seed sample 5 at tt the ring's w common mode sat 21 mV below
+   VCM. The first detector compared its squaring cells on the ring's nodes
+   with replica cells on VCM, read about 4.9 mV of amplitude per mV of
+   common-mode error, and reported too much amplitude with the ring at
+   rest, so the integrator pulled VCTL to its floor and the ring died.
+   The detector now rejects the ring's common mode (see ``peakdet``).
+
+Kick lost on an unbiased ring
+   PRE was 3 us long, but the ring's bias and common mode take 15 to 20 us
+   to settle after EN, so the kick landed on a ring that could not carry it
+   and the PI preset was released while the detector outputs were still
+   far from their working levels. PRE was lengthened to let the bias settle
+   first.
+
+OTA systematic offset of -0.5 mV
+   Tail, diode and load PMOS had unequal widths and short L, so channel
+   length modulation gave a 6% ratio error. All three are now identical
+   w=4 l=8 devices with an l=8 mirror, which gives -82 uV.
+
+OTA phase margin of 30 degrees
+   With a 1 uA tail the mirror-node pole (about 800 fF of gates) fell near
+   the unity-gain frequency. A 2 pF Miller capacitor with a 200 kOhm
+   nulling resistor gives 73 degrees.
+
+Preset follower ringing
+   With the 20 pF integrating capacitor on the OTA output to a stiff VSETP,
+   the second pole fell below the unity-gain frequency. A 50 kOhm
+   res_high_po in series with the preset switch fixed it.
+
+Upper VCTL clamp inside the working range
+   With its gate on VSS the PMOS clamp reached 1 uA at 0.62 V. Its gate is
+   now on VCM with its well on VCTL, which moves the clamp to 0.73 V.
+
+Bias, slicer and kick
+---------------------
+
+Slow DAC enable
+   The PMOS unit array's gate line (about 14 pF) was slewed by 0.25 uA, so
+   ISEC took 50 us to settle after EN. A start-up helper that sensed and
+   pulled the line overshot and oscillated at ss, so it was removed and the
+   units were shrunk to w=0.5 l=4, which settles in 6.7 us.
+
+DAC unit current 20% low
+   A w=1 l=8 copy of the w=4 l=8 reference gave 0.197 uA in place of
+   0.25 uA because of the narrow-width effect. The copy is w=1.2.
+
+Slicer without hysteresis
+   The gain stage first sensed one load diode, which carries an analog share
+   of the tail current, so it tripped near zero and late. Both diode
+   currents are now compared through a mirror.
+
+NaN operating point at ss and -40 C
+   The kit model returns NaN for nfet_01v8 w=0.42 l=20 at ss. The kick uses
+   w=0.5 l=20.
+
+Benches
+-------
+
+Flip-flop measure voided a mismatch run
+   The ring bench first timed ten flip-flop periods with a .meas, which
+   failed when the ring stopped and voided the whole run. The record now
+   carries SLICE and ``benches/ringmeas.py`` compares its frequency with the
+   ring's (``slice_error_pct``).
+
+Kit flip-flop misses clock edges at 50 ns time steps
+   In the 1 ms ring transient (maximum step 50 ns) the divide-by-two
+   flip-flop on SLICE skipped or doubled a toggle every few cycles, while
+   SLICE itself had one clean edge a cycle. The same slicer and flip-flop
+   run alone with a 0.5 ns maximum step toggle on every edge, and the
+   flip-flop toggles correctly from an ideal clock at 5 ns, so this is the
+   simulator stepping over the cell's internal nodes, not the slicer. The
+   flip-flop stays on SLICE as its load, and the figure is taken from SLICE.
+   Logic clocked by SLICE in a transistor run will need a finer step around
+   its edges.

@@ -1,0 +1,85 @@
+# dunring
+
+dunring is a microwatt four-phase sine source for the inductive and capacitive
+sensing peripheral of a microcontroller, built at transistor level in SKY130
+with 1.8 V devices. Four buffered differential outputs lie 45 degrees apart
+near 100 kHz, each driving 5 pF. The oscillator is a resistorless active-C
+ring of four VDBA all-pass sections, each -45 degrees, closed by one crossed
+wire. The amplitude is held at 100 mV peak differential by a slow loop that
+steers a negative conductance in every section, so the waveform is never
+clipped and its distortion is set by the transconductors' linearity. A 7-bit
+current DAC over a fixed 24-LSB offset sets every section's Gm, and so the
+frequency.
+
+## Block diagram
+
+```
+ IREF 1 uA --> dac: bias, (24 + code) x 10 nA per section, VCM and VSETP/VSETN in res_high_po
+                 | ISEC1..4, IFIX1..4
+                 v
+ in1 = -out4 -> [vdba 1] -> [vdba 2] -> [vdba 3] -> [vdba 4] -> out4 (crossed back to in1)
+                  |  out1      |  out2      |  out3      |  out4      OUT1P..OUT4N, 5 pF each
+                  +------------+------------+------------+--> peakdet (sum of squares) --+
+                                                  VSETP/VSETN --> replica cells -------+
+                                                                                      v
+                        VCTL (negative conductance of every section) <-- ota with PI network,
+                                                                         preset and clamp
+ EN --> kick: PRE to the PI preset, then one current pulse from z1+
+ out4 --> slicer --> SLICE
+```
+
+| Block | Cell | What it does |
+|---|---|---|
+| Ring section | `cells/vdba.sp` | Two lvt PMOS pairs into a folded cascode, 2 pF MIM coupling capacitors from each input to the opposite z node, NMOS followers to w, CMFB, a loss pair and a VCTL-steered cross-coupled pair |
+| Ring | `cells/ring.sp` | Four sections and the crossed closing wire |
+| Bias and DAC | `cells/dac.sp` (written by `cells/dac.py`) | IREF mirrors, the 7-bit binary-weighted DAC over 24 LSB, the res_high_po string for VCM, VSETP and VSETN |
+| Detector | `cells/peakdet.sp` | Sum of squares of the four outputs against replica cells at VSETP/VSETN |
+| OTA | `cells/ota.sp` | Two-stage Miller OTA, the integrator of the amplitude loop |
+| Slicer | `cells/slicer.sp` | Continuous-time comparator with about 10 mV of hysteresis on out4 |
+| Kick | `cells/kick.sp` | PRE pulse after EN, then a short current pulse from z1+ |
+| Core | `cells/dunring_core.sp` | All of the above with the PI network, the VCTL preset and clamp |
+
+## Ports of dunring_core
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| IREF | in | 1 uA into the pin |
+| EN | in | 1 starts the ring, 0 removes all bias |
+| CODE6..CODE0 | in | DAC code, 64 is mid code |
+| OUT1P..OUT4N | out | four differential sines, 45 degrees apart, common mode 0.40 V |
+| SLICE | out | logic clock from out4 |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the work on a machine that has the tools below:
+
+```
+make ring            # the whole core from enable at mid code, at tt (CORNER=ss, TEMP=-40, VDD=1.62 override)
+make check           # measurement tests, then signoff run on signoff/dunring.toml, then the pending list
+```
+
+Both install the Python packages they import (numpy, pytest) when they are
+missing. `make section`, `make ota`, `make cmfb`, `make peakdet`,
+`make ring_ceiling`, `make ring_floor` and `make section_thd` run the block
+benches the same way.
+
+The project needs `signoff`, the sign-off command that judges every row of
+the specification (see `signoff help`). Only a `SIGNOFF PASS` verdict is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, `signoff/pending`, which `make check` prints. It also needs
+ngspice, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per block, and the levels above |
+| `benches/` | ngspice decks, and `ringmeas.py`, the ring's measurement |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `tests/` | tests of the project's own measurement code |
+| `doc/` | design review table and design failure notes |
