@@ -103,9 +103,13 @@ Second reading
        sat 21 mV low, the first detector read that as too much amplitude,
        and the loop stopped the ring.
      - blocks amplitude, function
-     - See the note on the detector and the ring's common mode.
-     - ``peakdet`` bench prints ``cm_shift_pct``; the mismatch samples of
-       the ring bench must all oscillate.
+     - Each output first drives a PMOS pair with fixed, degenerated tails
+       into resistor loads, so the squaring cells see only the differential
+       signal, and the replica gets identical pairs. The balance now moves
+       0.17% for 20 mV of common-mode error, against about 98% before.
+     - ``peakdet`` bench, row ``detector_cm``; row ``amplitude_mismatch``
+       holds every output to 80 to 120 mV in ten fixed-seed samples at each
+       corner.
    * - 2
      - THD is judged only at mid code, but a fast part trimmed down to
        100 kHz runs its pairs at lower Vov and distorts more.

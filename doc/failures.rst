@@ -99,3 +99,17 @@ Kit flip-flop misses clock edges at 50 ns time steps
    flip-flop stays on SLICE as its load, and the figure is taken from SLICE.
    Logic clocked by SLICE in a transistor run will need a finer step around
    its edges.
+
+Open
+----
+
+Amplitude spread with mismatch at ff
+   In ten fixed-seed samples at ff the regulated amplitude ranged from
+   65.1 to 99.4 mV against 80 to 120 mV (tt 83.8 to 105.1, ss 91.0 to
+   110.0), from ``signoff run`` on commit 46acdda, schematic. The setpoint
+   IREF x R_set is about 7% low at ff by design, and the detector's own
+   mismatch (lvt PMOS pairs and tails of about 8 um2, whose mismatch
+   coefficient is large in this kit) spreads its balance by about 7 mV
+   sigma. First attempt: the detector rebuilt with pairs ahead of the
+   squarer, which fixed its common-mode error but not its mismatch.
+   The row ``amplitude_mismatch`` stays pending.

@@ -52,7 +52,38 @@ frequency.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+`signoff run signoff/dunring.toml` on commit 46acdda. The ring rows run the
+whole core from enable at mid code (64) at each corner: tt (1.8 V, 27 C),
+ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
+Worst is the worst value over the corners and, where a row has samples, over
+ten fixed-seed mismatch samples at each corner.
+
+| Row | Limit | tt | ss | ff | Worst |
+|---|---|---|---|---|---|
+| Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 | 4 |
+| Supply current (idd) | at most 65 uA, tt only | 53.4 uA | 51.8 uA | 55.2 uA | 53.4 uA |
+| Frequency at mid code (f_mid) | 80 to 180 kHz | 122.6 kHz | 132.1 kHz | 119.5 kHz | 119.5 kHz |
+| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.82 deg | 1.04 deg | 0.68 deg | 1.04 deg |
+| THD of each output (thd) | at most 2% | 0.66% | 0.91% | 0.56% | 0.91% |
+| Amplitude (amplitude) | 80 to 120 mV | 99.5 mV | 105.2 mV | 90.8 mV | 90.8 mV |
+| Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 128 us | 39 us | 128 us |
+| Miller OTA phase margin (ota_pm) | at least 55 deg | 73.2 deg | 94.0 deg | 74.0 deg | 73.2 deg |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 62.8 deg | 63.8 deg | 61.1 deg | 61.1 deg |
+| THD, stretch | at most 1% | 0.66% | 0.91% | 0.56% | 0.91%, met |
+| Phase spacing, stretch | at most 1 deg | 0.82 deg | 1.04 deg | 0.68 deg | 1.04 deg at ss, missed |
+
+The amplitude row with fixed-seed mismatch (amplitude_mismatch, the
+project's own row) is missed at ff, where ten samples give 65.1 to 99.4 mV.
+The model, trim, trim logic and flow rows are not built yet. Both lists are
+in `signoff/pending`. The review tests of `doc/design_review.rst` are rows of
+the project's own, run at tt; their figures are in the sign-off report
+(`build/signoff/dunring/spec/table.md` after `make check`).
+
+Every feedback loop is shown stable: the Miller OTA in unity feedback
+(`ota`), each section's common-mode loop (`cmfb`, and `cm_ring_gain` for the
+common mode around the four sections). The amplitude loop's margin comes with
+the model. No block is self-biased; all bias comes from IREF through the DAC.
 
 ## Use
 
