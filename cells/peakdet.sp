@@ -1,90 +1,100 @@
 .subckt peakdet W1P W1N W2P W2N W3P W3N W4P W4N VSETP VSETN IDET VDET VREP VDD VSS
 
 * BIAS
-XM1 IDET IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 1 uA from IDET
-XM2 sq IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squarer tail, 1 uA
+XM1 IDET IDET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 1 uA from IDET
+XM2 sq IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squarer tail, 0.6 uA
 
 * INPUT PAIRS
-* Each output has its own degenerated pair with fixed tails, which keeps the ring's
-* common mode out of the squarer. The replica pairs match them device for device.
-XM3 sd1p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 uA
-XM4 sd1n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 sd1p sd1n VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ degeneration, 2 MOhm
-XM5 d1p W1P sd1p sd1p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 d1n W1N sd1n sd1n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2 d1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500 $ load, 2.5 MOhm
-XR3 d1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XM7 sd2p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM8 sd2n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR4 sd2p sd2n VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM9 d2p W2P sd2p sd2p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10 d2n W2N sd2n sd2n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR5 d2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XR6 d2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XM11 sd3p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM12 sd3n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR7 sd3p sd3n VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM13 d3p W3P sd3p sd3p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM14 d3n W3N sd3n sd3n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR8 d3p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XR9 d3n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XM15 sd4p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM16 sd4n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR10 sd4p sd4n VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM17 d4p W4P sd4p sd4p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM18 d4n W4N sd4n sd4n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR11 d4p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XR12 d4n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
+* Each pair has one tail and split source degeneration, so a tail error moves only
+* the pair's output common mode and never its offset. Every tail is two long devices
+* in series because tail matching sets the balance spread. The replica pairs match
+* the output pairs device for device.
+XM3 td1 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail, 0.22 uA
+XM4 sd1 IDET td1 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR1 sd1 sd1p VSS sky130_fd_pr__res_high_po w=0.35 l=665 $ degeneration, 0.65 MOhm a side
+XR2 sd1 sd1n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM5 d1p W1P sd1p sd1p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at ss, 32 um2
+XM6 d1n W1N sd1n sd1n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3 d1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700 $ load, 1.65 MOhm
+XR4 d1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XM7 td2 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM8 sd2 IDET td2 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR5 sd2 sd2p VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XR6 sd2 sd2n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM9 d2p W2P sd2p sd2p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10 d2n W2N sd2n sd2n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR7 d2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XR8 d2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XM11 td3 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM12 sd3 IDET td3 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR9 sd3 sd3p VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XR10 sd3 sd3n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM13 d3p W3P sd3p sd3p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM14 d3n W3N sd3n sd3n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR11 d3p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XR12 d3n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XM15 td4 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM16 sd4 IDET td4 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR13 sd4 sd4p VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XR14 sd4 sd4n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM17 d4p W4P sd4p sd4p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM18 d4n W4N sd4n sd4n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR15 d4p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XR16 d4n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
 
 * REPLICA PAIRS
-XM19 sr1p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM20 sr1n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR13 sr1p sr1n VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM21 r1p VSETP sr1p sr1p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM22 r1n VSETN sr1n sr1n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR14 r1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XR15 r1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XM23 sr2p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM24 sr2n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR16 sr2p sr2n VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM25 r2p VSETP sr2p sr2p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM26 r2n VSETN sr2n sr2n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR17 r2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XR18 r2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XM27 sr3p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM28 sr3n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR19 sr3p sr3n VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM29 r3p VSETP sr3p sr3p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM30 r3n VSETN sr3n sr3n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR20 r3p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XR21 r3n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XM31 sr4p IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM32 sr4n IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR22 sr4p sr4n VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM33 r4p VSETP sr4p sr4p sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM34 r4n VSETN sr4n sr4n sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR23 r4p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
-XR24 r4n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2500
+XM19 tr1 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM20 sr1 IDET tr1 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR17 sr1 sr1p VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XR18 sr1 sr1n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM21 r1p VSETP sr1p sr1p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM22 r1n VSETN sr1n sr1n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR19 r1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XR20 r1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XM23 tr2 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM24 sr2 IDET tr2 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR21 sr2 sr2p VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XR22 sr2 sr2n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM25 r2p VSETP sr2p sr2p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM26 r2n VSETN sr2n sr2n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR23 r2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XR24 r2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XM27 tr3 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM28 sr3 IDET tr3 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR25 sr3 sr3p VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XR26 sr3 sr3n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM29 r3p VSETP sr3p sr3p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM30 r3n VSETN sr3n sr3n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR27 r3p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XR28 r3n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XM31 tr4 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM32 sr4 IDET tr4 VDD sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR29 sr4 sr4p VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XR30 sr4 sr4n VSS sky130_fd_pr__res_high_po w=0.35 l=665
+XM33 r4p VSETP sr4p sr4p sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM34 r4n VSETN sr4n sr4n sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR31 r4p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
+XR32 r4n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1700
 
 * SQUARER
-XM35 VDET d1p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM36 VDET d1n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM37 VDET d2p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM38 VDET d2n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM39 VDET d3p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM40 VDET d3n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM41 VDET d4p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM42 VDET d4n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM43 VREP r1p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM44 VREP r1n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM45 VREP r2p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM46 VREP r2n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM47 VREP r3p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM48 VREP r3n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM49 VREP r4p sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM50 VREP r4n sq sq sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM35 VDET d1p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM36 VDET d1n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM37 VDET d2p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM38 VDET d2n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM39 VDET d3p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM40 VDET d3n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM41 VDET d4p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM42 VDET d4n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM43 VREP r1p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM44 VREP r1n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM45 VREP r2p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM46 VREP r2n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM47 VREP r3p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM48 VREP r3n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM49 VREP r4p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM50 VREP r4n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT LOADS
-XR25 VDET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
-XR26 VREP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
+XR33 VDET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1450
+XR34 VREP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1450
 .ends

@@ -106,7 +106,9 @@ Second reading
      - Each output first drives a PMOS pair with fixed, degenerated tails
        into resistor loads, so the squaring cells see only the differential
        signal, and the replica gets identical pairs. The balance now moves
-       0.17% for 20 mV of common-mode error, against about 98% before.
+       0.15% for 20 mV of common-mode error, against about 98% before. Each
+       pair has one long stacked tail, which took the detector's mismatch
+       spread from about 7 to about 4 mV sigma.
      - ``peakdet`` bench, row ``detector_cm``; row ``amplitude_mismatch``
        holds every output to 80 to 120 mV in ten fixed-seed samples at each
        corner.

@@ -32,6 +32,19 @@ Ring stopped in a mismatch sample
    rest, so the integrator pulled VCTL to its floor and the ring died.
    The detector now rejects the ring's common mode (see ``peakdet``).
 
+Amplitude spread with mismatch at ff
+   With the detector's pairs on lvt PMOS of about 8 um2 and separate tails
+   on each side, ten fixed-seed samples at ff gave 65.1 to 99.4 mV against
+   80 to 120 mV (``signoff run`` on commit 46acdda). The setpoint IREF x
+   R_set is about 7% low at ff by design, so the detector's own mismatch
+   must stay small. Tail mismatch across the degeneration resistor was the
+   main error. Each pair now has one tail of two long pfet_01v8 devices in
+   series with its degeneration split on either side, larger lvt input
+   devices (32 um2) and a pfet_01v8 squarer. The same ten samples give 81.1
+   to 105.4 mV at ff, 92.7 to 108.7 at tt and 97.7 to 110.7 at ss
+   (``signoff sim signoff/dunring.toml ring``, schematic). The margin at ff
+   is thin, about 1 mV.
+
 Kick lost on an unbiased ring
    PRE was 3 us long, but the ring's bias and common mode take 15 to 20 us
    to settle after EN, so the kick landed on a ring that could not carry it
@@ -99,17 +112,3 @@ Kit flip-flop misses clock edges at 50 ns time steps
    flip-flop stays on SLICE as its load, and the figure is taken from SLICE.
    Logic clocked by SLICE in a transistor run will need a finer step around
    its edges.
-
-Open
-----
-
-Amplitude spread with mismatch at ff
-   In ten fixed-seed samples at ff the regulated amplitude ranged from
-   65.1 to 99.4 mV against 80 to 120 mV (tt 83.8 to 105.1, ss 91.0 to
-   110.0), from ``signoff run`` on commit 46acdda, schematic. The setpoint
-   IREF x R_set is about 7% low at ff by design, and the detector's own
-   mismatch (lvt PMOS pairs and tails of about 8 um2, whose mismatch
-   coefficient is large in this kit) spreads its balance by about 7 mV
-   sigma. First attempt: the detector rebuilt with pairs ahead of the
-   squarer, which fixed its common-mode error but not its mismatch.
-   The row ``amplitude_mismatch`` stays pending.
