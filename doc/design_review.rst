@@ -108,7 +108,8 @@ Second reading
        signal, and the replica gets identical pairs. The balance now moves
        0.15% for 20 mV of common-mode error, against about 98% before. Each
        pair has one long stacked tail, which took the detector's mismatch
-       spread from about 7 to about 4 mV sigma.
+       spread from about 7 to about 4 mV sigma (development runs of the
+       ``peakdet`` bench with fixed-seed samples, schematic, tt).
      - ``peakdet`` bench, row ``detector_cm``; row ``amplitude_mismatch``
        holds every output to 80 to 120 mV in ten fixed-seed samples at each
        corner.

@@ -3,7 +3,9 @@ Design failures
 
 Each entry is a failure met while building the first cut, with its cause and
 the fix that is in the design now. All were seen in ngspice on the schematic
-at tt unless the entry names another corner.
+at tt unless the entry names another corner. Unless an entry names a project
+bench, its figures come from development decks run with ``signoff sim`` on the
+block alone, which are not kept in the project.
 
 Ring section
 ------------

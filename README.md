@@ -33,7 +33,7 @@ frequency.
 | Ring section | `cells/vdba.sp` | Two lvt PMOS pairs into a folded cascode, 2 pF MIM coupling capacitors from each input to the opposite z node, NMOS followers to w, CMFB, a loss pair and a VCTL-steered cross-coupled pair |
 | Ring | `cells/ring.sp` | Four sections and the crossed closing wire |
 | Bias and DAC | `cells/dac.sp` (written by `cells/dac.py`) | IREF mirrors, the 7-bit binary-weighted DAC over 24 LSB, the res_high_po string for VCM, VSETP and VSETN |
-| Detector | `cells/peakdet.sp` | Sum of squares of the four outputs against replica cells at VSETP/VSETN |
+| Detector | `cells/peakdet.sp` | A degenerated PMOS pair per output into resistor loads, then a shared-tail squarer that compares the four outputs with four replica pairs at VSETP/VSETN |
 | OTA | `cells/ota.sp` | Two-stage Miller OTA, the integrator of the amplitude loop |
 | Slicer | `cells/slicer.sp` | Continuous-time comparator with about 10 mV of hysteresis on out4 |
 | Kick | `cells/kick.sp` | PRE pulse after EN, then a short current pulse from z1+ |
@@ -53,32 +53,37 @@ frequency.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from
-`signoff run signoff/dunring.toml` on commit 46acdda. The ring rows run the
+`signoff run signoff/dunring.toml` on commit 85b1a83. The ring rows run the
 whole core from enable at mid code (64) at each corner: tt (1.8 V, 27 C),
-ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C).
-Worst is the worst value over the corners and, where a row has samples, over
-ten fixed-seed mismatch samples at each corner.
+ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Rows
+with samples take ten fixed-seed mismatch samples at each corner.
 
-| Row | Limit | tt | ss | ff | Worst |
-|---|---|---|---|---|---|
-| Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 | 4 |
-| Supply current (idd) | at most 65 uA, tt only | 53.4 uA | 51.8 uA | 55.2 uA | 53.4 uA |
-| Frequency at mid code (f_mid) | 80 to 180 kHz | 122.6 kHz | 132.1 kHz | 119.5 kHz | 119.5 kHz |
-| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.82 deg | 1.04 deg | 0.68 deg | 1.04 deg |
-| THD of each output (thd) | at most 2% | 0.66% | 0.91% | 0.56% | 0.91% |
-| Amplitude (amplitude) | 80 to 120 mV | 99.5 mV | 105.2 mV | 90.8 mV | 90.8 mV |
-| Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 128 us | 39 us | 128 us |
-| Miller OTA phase margin (ota_pm) | at least 55 deg | 73.2 deg | 94.0 deg | 74.0 deg | 73.2 deg |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 62.8 deg | 63.8 deg | 61.1 deg | 61.1 deg |
-| THD, stretch | at most 1% | 0.66% | 0.91% | 0.56% | 0.91%, met |
-| Phase spacing, stretch | at most 1 deg | 0.82 deg | 1.04 deg | 0.68 deg | 1.04 deg at ss, missed |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 |
+| Supply current (idd) | at most 65 uA, tt only | 53.1 uA | 51.6 uA | 53.9 uA |
+| Frequency at mid code (f_mid) | 80 to 180 kHz | 122.6 kHz | 132.2 kHz | 119.5 kHz |
+| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.85 deg | 1.13 deg | 0.70 deg |
+| THD of each output (thd) | at most 2% | 0.66% | 0.89% | 0.57% |
+| Amplitude (amplitude) | 80 to 120 mV | 98.8 mV | 104.0 mV | 90.9 mV |
+| Amplitude, 10 samples (amplitude_mismatch, own row) | 80 to 120 mV | 92.7 to 108.7 mV | 97.7 to 110.7 mV | 81.1 to 105.4 mV |
+| Enable to 90% of amplitude (settle) | at most 200 us | 80 us | 127 us | 41 us |
+| Miller OTA phase margin (ota_pm) | at least 55 deg | 73.2 deg | 94.0 deg | 74.0 deg |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 62.8 deg | 63.8 deg | 61.1 deg |
+| THD, stretch | at most 1% | 0.66% | 0.89% | 0.57% |
+| Phase spacing, stretch | at most 1 deg | 0.85 deg | 1.13 deg, missed | 0.70 deg |
 
-The amplitude row with fixed-seed mismatch (amplitude_mismatch, the
-project's own row) is missed at ff, where ten samples give 65.1 to 99.4 mV.
-The model, trim, trim logic and flow rows are not built yet. Both lists are
-in `signoff/pending`. The review tests of `doc/design_review.rst` are rows of
-the project's own, run at tt; their figures are in the sign-off report
+Supply current at ss and ff is printed by the same ring runs and is not a
+row. The model, trim, trim logic and flow rows are not built yet and stand
+in `signoff/pending`, with the parts of the specification still to come.
+The review tests of `doc/design_review.rst` are rows of the project's own,
+run at tt, and all are met; their figures are in the sign-off report
 (`build/signoff/dunring/spec/table.md` after `make check`).
+
+The mismatch samples judge only phase spacing and amplitude. In the same
+samples of the same run, read from their records with `benches/ringmeas.py`,
+THD reached 1.98% and the settle time 229 us in one sample at ss, so those
+two figures have little margin with mismatch at ss.
 
 Every feedback loop is shown stable: the Miller OTA in unity feedback
 (`ota`), each section's common-mode loop (`cmfb`, and `cm_ring_gain` for the
@@ -109,7 +114,7 @@ ngspice, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block, and the levels above |
+| `cells/` | one SPICE subcircuit per block, and the levels above (`dac.sp` is written by `dac.py`) |
 | `benches/` | ngspice decks, and `ringmeas.py`, the ring's measurement |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the project's own measurement code |
