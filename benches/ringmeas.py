@@ -83,10 +83,14 @@ def frequency(time, signal):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0]), crossings
 
 
+def cycle_grid(start, cycles, freq):
+    """Uniform sample times over whole cycles from start."""
+    return start + np.arange(cycles * SAMPLES_PER_CYCLE) / (SAMPLES_PER_CYCLE * freq)
+
+
 def harmonics(time, signal, start, cycles, freq, count=HARMONICS):
     """Complex amplitudes of harmonics 1..count over whole cycles from start."""
-    points = cycles * SAMPLES_PER_CYCLE
-    grid = start + np.arange(points) / (SAMPLES_PER_CYCLE * freq)
+    grid = cycle_grid(start, cycles, freq)
     samples = np.interp(grid, time, signal)
     result = []
     for k in range(1, count + 1):
@@ -175,7 +179,7 @@ def analyse(record, window=WINDOW_S):
     figures["oscillating"] = True
 
     # supply current over the same whole cycles
-    grid = start + np.arange(cycles * SAMPLES_PER_CYCLE) / (SAMPLES_PER_CYCLE * freq)
+    grid = cycle_grid(start, cycles, freq)
     figures["idd_ua"] = -1e6 * np.mean(np.interp(grid, time, record["supply"]))
 
     # the slicer's clock against the ring
@@ -184,10 +188,10 @@ def analyse(record, window=WINDOW_S):
 
     # enable to 90% of the settled amplitude, worst output
     enable = enable_time(time, record["en"])
+    after = time >= enable
     settles = []
     for k, signal in enumerate(outputs):
         settled = figures["amp_mv"][k] / 1e3
-        after = time >= enable
         settles.append(settle_time(time[after], signal[after], 1.0 / freq, settled, enable))
     figures["t_settle_us"] = 1e6 * max(settles)
     return figures
