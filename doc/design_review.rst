@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading it against the kit's
 model files, and a second reading of the plan and the specification added
 three cases. Each finding below has the failing case as it was shown, its
 severity, what we changed, and the bench or run that covers it now. Figures
-quoted here come from ``signoff sim signoff/dunring.toml BENCH --corner tt``
-on the schematic unless a line says otherwise.
+quoted here come from ``signoff run signoff/dunring.toml`` on commit 85b1a83,
+at tt on the schematic, unless a line says otherwise.
 
 Plan review
 -----------
@@ -34,7 +34,9 @@ Plan review
        negative conductance off the ring gain is 0.98 to 1.04 over the
        corners and the amplitude would be set by clipping.
      - blocks amplitude, THD, settle
-     - Designed loss pair of about 0.17 Gm from the section's DAC tail.
+     - Designed loss pair in strong inversion, its tail a unit of the
+       section's DAC-scaled bias. The ring gain with VCTL at its floor is
+       0.66.
      - ``section`` bench, row ``section_floor_gain`` (ring gain at the
        -45 degree point with VCTL at its floor at most 0.9);
        ``ring_floor`` bench, row ``ring_floor_decay``.
@@ -42,8 +44,9 @@ Plan review
      - A negative conductance above Gm at start-up lets the -135 degree
        mode grow and can latch the sections, and the integrator winds up.
      - risks function, phase spacing, settle
-     - The -gm tail is a DAC-scaled unit steered by VCTL against VCM, with
-       its ceiling near 0.18 Gm. VCTL is preset at enable and clamped.
+     - The -gm tail is a DAC-scaled unit steered by VCTL against VCM, so
+       the ring gain at the ceiling is 1.32 and the -135 degree mode's is
+       0.83. VCTL is preset at enable and clamped.
      - ``section`` bench, row ``section_mode_135`` (ring gain of the
        -135 degree mode at the ceiling below 1); ``ring_ceiling`` bench,
        row ``ring_ceiling_order`` (outputs in order with VCTL at its
@@ -52,7 +55,7 @@ Plan review
      - The ideal formula reads 13 to 27% high, so a mid code centred on it
        leaves 100 kHz out of reach at ss and hot.
      - risks f_mid, trim, code_transfer
-     - Mid code centred near 118 kHz at tt from the loaded section's
+     - Mid code centred near 122 kHz at tt from the loaded section's
        -45 degree point.
      - ``f_mid`` row on the ring bench; ``section`` bench prints
        ``f45_khz``. Codes 0 and 127 at ss hot and ff cold are not run yet.
@@ -106,7 +109,8 @@ Second reading
      - Each output first drives a PMOS pair with fixed, degenerated tails
        into resistor loads, so the squaring cells see only the differential
        signal, and the replica gets identical pairs. The balance now moves
-       0.15% for 20 mV of common-mode error, against about 98% before. Each
+       0.15% for 20 mV of common-mode error, against about 98% for the first
+       detector (development run of the ``peakdet`` bench). Each
        pair has one long stacked tail, which took the detector's mismatch
        spread from about 7 to about 4 mV sigma (development runs of the
        ``peakdet`` bench with fixed-seed samples, schematic, tt).
