@@ -23,6 +23,24 @@ Ring gain 1.70 with the negative conductance at its ceiling
    1.8. Each side is now a series stack (l=20 and l=10), which gives 1.45 at
    tt with the floor at 0.70.
 
+Common mode rang around the ring
+   Folding sinks of l=16 put a second pole on the CMFB's diode node. The
+   one-section CMFB bench still showed 50 degrees, but one section's
+   common-mode transfer peaked at 1.2, so the four-section loop had a gain
+   of 1.9 and the common mode swung by 150 mV in the ring. The sinks are back
+   at l=8 with a three-unit CMFB diode, and ``cmfb`` prints
+   ``cm_ring_gain``, the fourth power of that peak.
+
+The -135 degree mode grew
+   Signal pairs of w=12 l=20 loaded the w nodes and added follower lag, so
+   the -135 degree mode's ring gain reached 1.29 at the floor. The pairs are
+   w=4.5 l=7.5.
+
+CMFB offset of 2.9 mV
+   The CMFB's sensing pairs drained to VSS while the reference side drained
+   into a diode, so the two sides sat at different drain voltages. The
+   sensing side now has its own matching diode.
+
 Amplitude loop
 --------------
 
@@ -53,6 +71,18 @@ Kick lost on an unbiased ring
    and the PI preset was released while the detector outputs were still
    far from their working levels. PRE was lengthened to let the bias settle
    first.
+
+Detector tails set the mismatch spread
+   With a tail on each side of a pair and the degeneration resistor between
+   the sources, tail mismatch became input offset directly. Each pair now has
+   one tail of two long devices in series, with the degeneration split on
+   either side. pfet_01v8 input pairs were tried for their lower mismatch but
+   left the tail 82 mV at ss, so the inputs stay lvt at 32 um2.
+
+Detector balance read high at the ring frequency
+   The nodes between the pairs and the squarer have a pole near the ring
+   frequency, so the balance read 2.3% higher at 120 kHz than at 30 kHz.
+   Lower loads at more tail current bring it to 101 mV at 122 kHz.
 
 OTA systematic offset of -0.5 mV
    Tail, diode and load PMOS had unequal widths and short L, so channel
@@ -90,6 +120,23 @@ Slicer without hysteresis
    The gain stage first sensed one load diode, which carries an analog share
    of the tail current, so it tripped near zero and late. Both diode
    currents are now compared through a mirror.
+
+Kick and slicer leakage at ff
+   Minimum-length logic in the kick leaked about 80 nA at ff and 85 C, and
+   the slicer's minimum-length output inverter 57 nA. Both use l=0.5 now,
+   which brings the kick to 38 pA.
+
+Kick delay node crept after the trip
+   With the slower ramp for the longer PRE, DLY crept towards VDD and the
+   trip inverter drew current for tens of us. A feedback device now snaps
+   DLY to VDD once the inverter has tripped.
+
+Slicer output undefined without bias
+   With EN low, ISLC carries no current and the slicer's gain node floated,
+   so the output buffer could draw current. An always-off lvt pull-down was
+   too weak against the mirrors' own leakage. A copy of the bias now holds a
+   clamp off while bias is present, and a weak pull-up turns it on when the
+   bias is gone.
 
 NaN operating point at ss and -40 C
    The kit model returns NaN for nfet_01v8 w=0.42 l=20 at ss. The kick uses
