@@ -47,7 +47,7 @@ rdet vdet 0 1meg
 rrep vrep 0 1meg
 riota iota vdd 1meg
 
-* SLICE INTO A KIT FLIP-FLOP, divide by two
+* SLICE INTO A KIT FLIP-FLOP, divide by two as a load
 xff slice ffd en 0 0 vdd vdd ffq sky130_fd_sc_hd__dfrtp_1
 xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
 
