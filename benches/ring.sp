@@ -9,17 +9,24 @@ iref 0 iref 1u
 rref iref 0 100meg
 cref iref 0 1p
 
-* ENABLE AND CODE 64, real edges through 1 kOhm
+* ENABLE AND CODE, real edges through 1 kOhm
+.param code=64
 ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
 ren en_src en 1k
-vcode6 code6_src 0 pwl(0 0 1u 0 1.01u {vdd})
+vcode6 code6_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/64) - 2*floor(code/128))})
 rcode6 code6_src code6 1k
-rcode5 0 code5 1k
-rcode4 0 code4 1k
-rcode3 0 code3 1k
-rcode2 0 code2 1k
-rcode1 0 code1 1k
-rcode0 0 code0 1k
+vcode5 code5_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/32) - 2*floor(code/64))})
+rcode5 code5_src code5 1k
+vcode4 code4_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/16) - 2*floor(code/32))})
+rcode4 code4_src code4 1k
+vcode3 code3_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/8) - 2*floor(code/16))})
+rcode3 code3_src code3 1k
+vcode2 code2_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/4) - 2*floor(code/8))})
+rcode2 code2_src code2 1k
+vcode1 code1_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/2) - 2*floor(code/4))})
+rcode1 code1_src code1 1k
+vcode0 code0_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/1) - 2*floor(code/2))})
+rcode0 code0_src code0 1k
 
 * DUT
 xcore vdd 0 iref en code6 code5 code4 code3 code2 code1 code0
