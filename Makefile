@@ -5,7 +5,7 @@ AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota peakdet
 
-.PHONY: $(BENCHES) deps test check pending clean
+.PHONY: $(BENCHES) deps test check pending clean crossings
 
 # PYTHON PACKAGES
 deps:
@@ -15,6 +15,19 @@ deps:
 # ONE BENCH AT ONE CORNER
 $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_FLAG)
+
+# CROSSINGS, outside CI
+# Each block's shortest bench at the corners that the ranges allow beyond tt, ss and ff,
+# then the whole core at every crossing and at the code extremes. Figures are recorded in
+# doc/crossings.rst.
+CROSSINGS := crossings/crossings.toml
+CROSSING_BLOCKS := section section_thd cmfb ota peakdet
+CROSSING_CORNERS := ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
+
+crossings: deps
+	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
+	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/ring
+	signoff sim $(CROSSINGS) ring --corner ss_hot,ff_cold --at code=0,127 --samples 0 --out build/crossings/codes
 
 # MEASUREMENT TESTS
 test: deps
