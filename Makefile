@@ -5,7 +5,7 @@ AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota peakdet
 
-.PHONY: $(BENCHES) deps test check pending clean
+.PHONY: $(BENCHES) deps test check pending clean layout
 
 # PYTHON PACKAGES
 deps:
@@ -15,6 +15,22 @@ deps:
 # ONE BENCH AT ONE CORNER
 $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_FLAG)
+
+# DRAWN SECTION
+# Magic exits cleanly on a script error, so the rule checks that a fresh GDS
+# was written.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vdba.gds doc/vdba_layout.png
+
+build/layout/vdba.gds: layout/vdba.tcl cells/vdba.sp
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vdba.tcl > build/layout/magic.log 2>&1
+	@test -f $@ || { grep -i error build/layout/magic.log; exit 1; }
+
+doc/vdba_layout.png: build/layout/vdba.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 # MEASUREMENT TESTS
 test: deps
