@@ -14,12 +14,13 @@ rctl ctlsrc vctl 10k
 vcmdut cmdut 0 dc 0.4 ac 1
 vctldut ctldut cmdut dc -0.064
 
-* BIAS AT MID CODE
-isec0 isec0 0 0.88u
+* BIAS, (24 + code) x 10 nA per section
+.param code=64
+isec0 isec0 0 {(24 + code) * 10n}
 ifix0 ifix0 0 1u
-isec1 isec1 0 0.88u
+isec1 isec1 0 {(24 + code) * 10n}
 ifix1 ifix1 0 1u
-isec2 isec2 0 0.88u
+isec2 isec2 0 {(24 + code) * 10n}
 ifix2 ifix2 0 1u
 
 * PREVIOUS SECTION, INPUTS AT REST

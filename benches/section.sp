@@ -1,4 +1,4 @@
-vdba section in place, all-pass response at mid code
+vdba section in place, all-pass response at a given code
 .option num_threads=1
 
 * SUPPLY AND REFERENCES
@@ -8,10 +8,11 @@ rcm cmsrc vcm 10k
 vctl ctlsrc 0 0.4
 rctl ctlsrc vctl 10k
 
-* BIAS AT MID CODE
-isec1 isec1 0 0.88u
+* BIAS, (24 + code) x 10 nA per section
+.param code=64
+isec1 isec1 0 {(24 + code) * 10n}
 ifix1 ifix1 0 1u
-isec2 isec2 0 0.88u
+isec2 isec2 0 {(24 + code) * 10n}
 ifix2 ifix2 0 1u
 
 * DIFFERENTIAL DRIVE, FOLLOWER-LIKE SOURCE IMPEDANCE

@@ -5,6 +5,8 @@ XMS1 ISEC ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 XMS2 ISEC ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 ISEC ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS4 ISEC ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS5 NFS ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS6 NFS NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled follower sink unit
 
 * FIXED BIAS
 XMF1 IFIX IFIX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 0.25 uA
@@ -13,7 +15,7 @@ XMF3 IFIX IFIX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XMF4 IFIX IFIX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF5 VCASC IFIX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF6 VCASC VCASC NFB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ puts the folding nodes near 0.5 V
-XMF7 NFB NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower sink unit
+XMF7 NFB NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed follower sink unit
 
 * SIGNAL PAIRS
 XMTA1 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,7 +33,7 @@ XMB1 FP INN SB SB sky130_fd_pr__pfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9
 XMB2 FN WN SB SB sky130_fd_pr__pfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * LOSS PAIR
-XMTL SL ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.17 uA, the narrow-width bin runs strong
+XMTL SL ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, so the loss follows Gm at every code
 XML1 FP WP SL SL sky130_fd_pr__pfet_01v8_lvt w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ about 0.2 Gm, floor ring gain 0.66
 XML2 FN WN SL SL sky130_fd_pr__pfet_01v8_lvt w=0.9 l=10 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
@@ -81,24 +83,29 @@ XMHP ZP NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMHN ZN NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLLOWERS
+* The follower's lag adds gain in proportion to Gm over its own gm, so five of the nine sink
+* units per side follow the code. With fixed sinks the ring gain at the floor passed 1 at ff and
+* high codes, and fully scaled sinks starve the follower at code 0.
 XMFP VDD ZP WP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps z low at ss
 XMFN VDD ZN WN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMWP1 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units, 2 uA
+XMWP1 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA fixed and 1.1 uA at mid code
 XMWP2 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP3 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP4 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWP5 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWP6 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWP7 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWP8 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP5 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP6 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP7 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP8 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP9 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN1 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN2 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN3 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN4 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWN5 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWN6 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWN7 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWN8 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN5 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN6 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN7 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN8 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN9 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE FEEDBACK
 XMQ1A SC1 ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units a pair
