@@ -124,10 +124,4 @@ XMQD3 NCM NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.5
 XMQE1 NCW NCW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps both sides of the sensing pairs at one drain voltage
 XMQE2 NCW NCW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQE3 NCW NCW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRING
-CWZP ZP VSS 10f $ est. wire load
-CWZN ZN VSS 10f $ est. wire load
-CWWP WP VSS 5f $ est. wire load
-CWWN WN VSS 5f $ est. wire load
 .ends vdba

@@ -22,10 +22,10 @@ set above {
     caps   {{CP CN}}
 }
 set below {
-    sinks  {{MWP1 MWN1 MWP2 MWN2 MWP3}
-            {MWN3 MWP4 MS6 MWN4 MWP5}
-            {MWP6 MWN5 MF7 MWP7 MWN6}
-            {MWN7 MWP8 MWN8 MWP9 MWN9}}
+    sinks  {{MWP1 MWP5 MF7 MWN5 MWN1}
+            {MWN6 MWN2 MWP6 MWP2 MWP7}
+            {MWP8 MWP3 MWN7 MWN3 MWN8}
+            {MWN4 MWN9 MS6 MWP9 MWP4}}
     fold   {{MKP1 MKN1 MQE1 MQD1 MKN2 MKP2}
             {MKN3 MKP3 MQD2 MQE2 MKP4 MKN4}
             {MKP5 MKN5 MQE3 MQD3 MKN6 MKP6}}
@@ -172,12 +172,14 @@ proc transistor {device x y k rows dir} {
     drop $gate $xg $xg $yg
 }
 
-# MIM capacitor whose plates drop on met4 to their tracks.
+# MIM capacitor whose plates drop on met4 to their tracks. The top plate is
+# contacted by a narrow strip, because Magic counts met4 over met3 inside the
+# capacitor as wiring on top of the device.
 proc capacitor {device x y dir} {
     global tabs
     lassign [dict get $device nodes] top bottom
-    instance sky130_fd_pr__cap_mim_m3_1 [list w [dict get $device w] l [dict get $device l]] $x $y
-    lappend tabs [list $::side:$top [expr {$x - 1.0}] [expr {$x}] [expr {$y + $dir * 15.5}]]
+    instance sky130_fd_pr__cap_mim_m3_1 [list w [dict get $device w] l [dict get $device l] ccov 5] $x $y
+    lappend tabs [list $::side:$top [expr {$x - 1.23}] [expr {$x - 0.23}] [expr {$y + $dir * 15.5}]]
     lappend tabs [list $::side:$bottom [expr {$x + 16.18}] [expr {$x + 16.66}] [expr {$y + $dir * 15.85}]]
 }
 
