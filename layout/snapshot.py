@@ -1,4 +1,3 @@
-# Run as: klayout -zz -r layout/snapshot.py -rd gds=GDS -rd png=PNG
 import os
 import pya
 

@@ -1,6 +1,3 @@
-# Draws the vdba ring section for Magic. Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vdba.tcl
-
 set netlist cells/vdba.sp
 set gds build/layout/vdba.gds
 
@@ -18,7 +15,7 @@ set above {
     cmfb   {{MQ1W MQ1R MQ2R MQ2W}}
     steer  {{MR1 MR2}}
     loss   {{ML1 ML2}}
-    pairs  {{dummy:MA1 MA1 MB1 MB2 MA2 dummy:MA2}}
+    pairs  {{dummy:MA1 MA1 MB1 MA2 MB2 dummy:MB2}}
     caps   {{CP CN}}
 }
 set below {
@@ -156,9 +153,9 @@ proc transistor {device x y k rows dir} {
     }
 
     if {[dict get $device dummy]} {
-        foreach side {1 -1} {
-            set edge [expr {$y + $side * [dict get $s w] / 2.0}]
-            set top [expr {$y + $side * ([dict get $s gate] + 0.115)}]
+        foreach end {1 -1} {
+            set edge [expr {$y + $end * [dict get $s w] / 2.0}]
+            set top [expr {$y + $end * ([dict get $s gate] + 0.115)}]
             rect metal1 [expr {$xs - 0.115}] [expr {min($edge, $top)}] [expr {$xd + 0.115}] [expr {max($edge, $top)}]
         }
         return
