@@ -147,7 +147,8 @@ proc transistor {device x y k rows dir} {
     set xd [expr {$x + $l / 2.0 + 0.145}]
     set yg [expr {$y + $dir * [dict get $s gate]}]
 
-    # source to guard ring
+    # Source to guard ring on li. Every source also gets its own lane,
+    # because the li ring is far too resistive to carry an array's current.
     if {[dict get $device dummy] || $source eq $body} {
         rect locali [expr {$x - $rx - 0.085}] [expr {$y - 0.1}] [expr {$xs + 0.085}] [expr {$y + 0.1}]
     }
@@ -161,9 +162,7 @@ proc transistor {device x y k rows dir} {
         return
     }
 
-    if {!($source eq $body && $body in {VDD VSS})} {
-        drop $source $xs [expr {$xs + $::pitch * $k}] $y
-    }
+    drop $source $xs [expr {$xs + $::pitch * $k}] $y
     drop $drain $xd [expr {$xd - $::pitch * $k}] $y
     set xg [expr {$x + $::pitch * ($k - ($rows - 1) / 2.0)}]
     drop $gate $xg $xg $yg
