@@ -83,29 +83,27 @@ XMHP ZP NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMHN ZN NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLLOWERS
-* The follower's lag adds gain in proportion to Gm over its own gm, so five of the nine sink
+* The follower's lag adds gain in proportion to Gm over its own gm, so five of the eight sink
 * units per side follow the code. With fixed sinks the ring gain at the floor passed 1 at ff and
 * high codes, and fully scaled sinks starve the follower at code 0.
 XMFP VDD ZP WP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps z low at ss
 XMFN VDD ZN WN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMWP1 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA fixed and 1.1 uA at mid code
+XMWP1 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.75 uA fixed and 1.1 uA at mid code
 XMWP2 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP3 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWP4 WP NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP4 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP5 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP6 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP7 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP8 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWP9 WP NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN1 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN2 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN3 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWN4 WN NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN4 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN5 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN6 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN7 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN8 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWN9 WN NFS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE FEEDBACK
 XMQ1A SC1 ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units a pair
@@ -124,6 +122,13 @@ XMQD3 NCM NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.5
 XMQE1 NCW NCW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps both sides of the sensing pairs at one drain voltage
 XMQE2 NCW NCW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQE3 NCW NCW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMMON-MODE BYPASS
+* The z common mode reaches the sink gates directly through these capacitors. Without them a
+* common-mode oscillation near 270 kHz and 0.35 V ran around the four sections for up to 200 us
+* after enable. They also load z, which lowers the gain of the -135 degree mode.
+XCBP ZP NCM sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, common-mode ring gain 0.3 in place of 0.8
+XCBN ZN NCM sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * WIRING
 CWZP ZP VSS 10f $ est. wire load
