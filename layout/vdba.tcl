@@ -16,13 +16,12 @@ set above {
     steer  {{MR1 MR2}}
     loss   {{ML1 ML2}}
     pairs  {{dummy:MA1 MA1 MB1 MA2 MB2 dummy:MB2}}
-    caps   {{CP CN}}
+    caps   {{CBP CP CN CBN}}
 }
 set below {
-    sinks  {{MWP1 MWP5 MF7 MWN5 MWN1}
-            {MWN6 MWN2 MWP6 MWP2 MWP7}
-            {MWP8 MWP3 MWN7 MWN3 MWN8}
-            {MWN4 MWN9 MS6 MWP9 MWP4}}
+    sinks  {{MWP4 MWN4 MWP1 MWN1 MWP5 MWN5}
+            {MF7 MWN6 MWP2 MWN2 MWP6 MS6}
+            {MWN7 MWP7 MWN3 MWP3 MWN8 MWP8}}
     fold   {{MKP1 MKN1 MQE1 MQD1 MKN2 MKP2}
             {MKN3 MKP3 MQD2 MQE2 MKP4 MKN4}
             {MKP5 MKN5 MQE3 MQD3 MKN6 MKP6}}
@@ -174,9 +173,12 @@ proc transistor {device x y k rows dir} {
 proc capacitor {device x y dir} {
     global tabs
     lassign [dict get $device nodes] top bottom
-    instance sky130_fd_pr__cap_mim_m3_1 [list w [dict get $device w] l [dict get $device l] ccov 5] $x $y
-    lappend tabs [list $::side:$top [expr {$x - 1.23}] [expr {$x - 0.23}] [expr {$y + $dir * 15.5}]]
-    lappend tabs [list $::side:$bottom [expr {$x + 16.18}] [expr {$x + 16.66}] [expr {$y + $dir * 15.85}]]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    instance sky130_fd_pr__cap_mim_m3_1 [list w $w l $l ccov 5] $x $y
+    lappend tabs [list $::side:$top [expr {$x - 0.93}] [expr {$x - 0.53}] [expr {$y + $dir * ($l / 2.0 - 0.25)}]]
+    lappend tabs [list $::side:$bottom [expr {$x + $w / 2.0 + 0.43}] [expr {$x + $w / 2.0 + 0.91}] \
+        [expr {$y + $dir * ($l / 2.0 + 0.1)}]]
 }
 
 # PLACE AND WIRE
@@ -199,14 +201,16 @@ foreach {side dir edge} [list above 1 $channel below -1 0.0] {
     foreach {block rows} [set $side] {
         set right $cursor
         if {$block eq "caps"} {
-            set x [expr {$cursor + 16.68}]
+            # bottom plates on met3 reach w/2 + 0.93 either side, l/2 + 0.2 up and down
             foreach name [lindex $rows 0] {
-                capacitor [lookup $name] $x [expr {$edge + $dir * ($margin + 15.95)}] [expr {-$dir}]
+                set device [lookup $name]
+                set half [expr {[dict get $device w] / 2.0 + 0.93}]
+                set x [expr {$right + $half}]
+                capacitor $device $x [expr {$edge + $dir * ($margin + [dict get $device l] / 2.0 + 0.2)}] [expr {-$dir}]
                 lappend placed $name
-                set right [expr {$x + 16.68}]
-                set x [expr {$x + 34.5}]
+                set right [expr {$x + $half + 1.2}]
             }
-            set cursor [expr {$right + 3.0}]
+            set cursor [expr {$right + 1.8}]
             continue
         }
         set k 0
