@@ -7,15 +7,15 @@ set gds build/layout/vdba.gds
 # every terminal on its well.
 set above {
     ifix   {{MF1 MF2 MF5 MF3 MF4}}
+    cmfb   {{MQ1W MQ1R MQ2R MQ2W}}
+    steer  {{MR1 MR2}}
+    loss   {{ML1 ML2}}
+    pairs  {{dummy:MA1 MA1 MB1 MA2 MB2 dummy:MB2}}
     isec   {{MTA1 MTB1 MS1 MTB2 MTA2}
             {MLN1 MQ1A MTL MQ2A MLP1}
             {MS2 MQ1B MS5 MQ2B MS3}
             {MLP2 MQ2C MTR MQ1C MLN2}
             {MTA3 MTB3 MS4 MTB4 MTA4}}
-    cmfb   {{MQ1W MQ1R MQ2R MQ2W}}
-    steer  {{MR1 MR2}}
-    loss   {{ML1 ML2}}
-    pairs  {{dummy:MA1 MA1 MB1 MA2 MB2 dummy:MB2}}
     caps   {{CBP CP CN CBN}}
 }
 set below {
@@ -32,14 +32,14 @@ set below {
 
 # CHANNEL TRACKS, bottom to top
 # Each side has its own tracks, so lanes from above and below never meet.
-# A net on both sides is joined by a met4 riser. Quiet nets sit between the
-# signal tracks to keep the two halves of each pair apart.
+# A net on both sides is joined by a met4 riser. The z tracks keep an empty
+# slot (-) either side, and quiet nets sit between the other signal tracks.
 set tracksBelow {
-    VSS ZP NFB ZN VDD WP NFS WN NCW FP NCM FN NG XP NH XN NT VCASC
+    ZP - VSS NFB - ZN - VDD WP NFS WN NCW FP NCM FN NG XP NH XN NT VCASC
 }
 set tracksAbove {
-    ZP VCASC ZN NFS WP NH WN NG FP SR FN SL INP NCM INN NCW SA VCM SB
-    VCTL SC1 IFIX SC2 ISEC VDD
+    - ZP - VCASC NFS - ZN - WP NH WN NG FP SR FN SL INP NCM INN NCW SA
+    VCM SB VCTL SC1 IFIX SC2 ISEC VDD
 }
 
 set pitch 0.5   ;# lane pitch on met2
@@ -190,7 +190,7 @@ set track [dict create]
 set index 0
 foreach side {below above} {
     foreach net [set tracks[string totitle $side]] {
-        dict set track $side:$net [expr {0.8 * $index + 0.4}]
+        if {$net ne "-"} {dict set track $side:$net [expr {0.8 * $index + 0.4}]}
         incr index
     }
 }
@@ -313,7 +313,7 @@ foreach tab $tabs {
 
 # A riser stands where both tracks of its net already run, clear of the tabs.
 foreach net $tracksBelow {
-    if {$net ni $tracksAbove} continue
+    if {$net eq "-" || $net ni $tracksAbove} continue
     lassign [dict get $extent below:$net] low1 high1
     lassign [dict get $extent above:$net] low2 high2
     set y1 [dict get $track below:$net]
