@@ -7,10 +7,10 @@ set gds build/layout/vdba.gds
 # every terminal on its well.
 set above {
     ifix   {{MF1 MF2 MF5 MF3 MF4}}
-    cmfb   {{MQ1W MQ1R MQ2R MQ2W}}
     steer  {{MR1 MR2}}
     loss   {{ML1 ML2}}
     pairs  {{dummy:MA1 MA1 MB1 MA2 MB2 dummy:MB2}}
+    cmfb   {{MQ1W MQ1R MQ2R MQ2W}}
     isec   {{MTA1 MTB1 MS1 MTB2 MTA2}
             {MLN1 MQ1A MTL MQ2A MLP1}
             {MS2 MQ1B MS5 MQ2B MS3}
