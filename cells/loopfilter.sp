@@ -1,0 +1,60 @@
+.subckt loopfilter VDET PIN VCTL PRE VCM ISEC IOTA VDD VSS
+
+* PI NETWORK
+XRIN VDET PIN VSS sky130_fd_pr__res_high_po w=0.35 l=4170 $ 4.5 MOhm, scaled with the detector slope
+XRZ VCTL PZ VSS sky130_fd_pr__res_high_po w=0.35 l=5000 $ 5 MOhm, zero at 1.6 kHz with 20 pF
+XCZ VCTL PZ sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, cancels the pole of the OTA's input gates on PIN
+XCI1 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI2 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI3 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI4 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* PRESET
+* While PRE is high the OTA follows VREP and the capacitor's far plate sits on VPRE, its own
+* buffered level, so VCM carries none of the charging current.
+XMIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFN VCTL PRE PIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.5 for leakage into PIN
+XMFP VCTL PREB PIN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPN PZ PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPP PZ PREB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PRESET LEVEL
+* VP is 2 uA into 224 kOhm, which tracks VCM (1 uA into 400 kOhm) and sits about 48 mV above it,
+* near 0.2 Gm of negative conductance. An nfet follower buffers it against the capacitor's charging
+* current, and the diode XMVD above VP cancels the follower's gate-source drop. All of it
+* draws current only while PRE is high.
+XMV1 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMV2 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVS VG PREB PV1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVD VG VG VP VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRV1 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
+XRV2 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
+XMVF VDD VG VF VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMVD at the same 2 uA
+XRVF VF VPRE VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ 50 kOhm, keeps the OTA follower stable against 20 pF
+XMW1 PV2 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW2 PV2 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWS NW PREB PV2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD NW NW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWO VF NW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower sink, 2 uA
+
+* UPPER CLAMP
+* XMCR1 and XMCR2 copy the -gm steering pair fully steered, one section unit each, so CS sits
+* where the pair's common source does at full steering. Two diode drops below it, the clamp
+* turns on near VCM plus the full steering voltage at every corner and code.
+XMCT1 CS ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCT2 CS ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCR1 VSS VCM CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMCR2 VSS VCM CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMCD1 CX1 CX1 CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMCD2 CX2 CX2 CX1 CX1 sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMCS CX2 CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 25 nA
+XMCH VSS CX2 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on VCTL, short so its gate adds little load to the OTA
+
+* CLAMP BIAS
+* There is no lower clamp. The OTA's output stage bottoms out near 0.1 V, just below the point
+* where the steering pair turns the negative conductance fully off, and an nfet clamp that
+* stays off at the working point at ff would hold VCTL inside the range at tt.
+XMBP CB IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA
+XMBN CB CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
