@@ -5,7 +5,7 @@ from pathlib import Path
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po w=0.35 l=10.87"
-SET_RESISTOR = "sky130_fd_pr__res_high_po w=0.35 l=2.9"
+SET_RESISTOR = "sky130_fd_pr__res_high_po w=2.85 l=33.1"
 UNIT = f"{PFET} w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 SWITCH = f"{NFET} w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 MIRROR = f"{NFET} w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
@@ -40,13 +40,14 @@ XMPSO1 VSETAP PSTRING VDD VDD {PFET} w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 
 XMPSO2 VSETAP PSTRING VDD VDD {PFET} w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The taps hold a 100 mV ring at 22.5 degrees of phase: 24 set units (92.4 mV) between VSETAP
 * and VSETAN and 10 (38.5 mV) between VSETBP and VSETBN, whose squares add up to 26 units.
+* The set units are wide because narrow res_high_po moves about 2% further at the res corners.
 * R_bottom is 30 units of 11.78 kOhm, so VCM sits near 0.40 V.
 """
 
 CAPS = """\
 XCSAP VSETAP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ quiets the string against gate kickback
 XCSBP VSETBP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, holds VCM while the detector and the sections start
 XCSBN VSETBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCSAN VSETAN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -51,10 +51,8 @@ XMCD2 CX2 CX2 CX1 CX1 sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175
 XMCS CX2 CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 25 nA
 XMCH VSS CX2 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on VCTL, short so its gate adds little load to the OTA
 
-* CLAMP BIAS
-* There is no lower clamp. The OTA's output stage bottoms out near 0.1 V, just below the point
-* where the steering pair turns the negative conductance fully off, and an nfet clamp that
-* stays off at the working point at ff would hold VCTL inside the range at tt.
+* LOWER CLAMP
+XMCL VDD CB VCTL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBP CB IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA
 XMBN CB CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
