@@ -12,11 +12,11 @@ XCI4 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * PRESET
 * While PRE is high the OTA follows VREP and the capacitor's far plate sits on VPRE, its own
 * buffered level, so VCM carries none of the charging current.
-XMIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.5 against leakage at ff
 XMIN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFN VCTL PRE PIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.5 for leakage into PIN
 XMFP VCTL PREB PIN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPN PZ PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPN PZ PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ both polarities, PZ runs from 0.4 to 0.9 V
 XMPP PZ PREB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRESET LEVEL
@@ -26,8 +26,8 @@ XMPP PZ PREB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * draws current only while PRE is high.
 XMV1 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV2 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVS VG PREB PV1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVD VG VG VP VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVS VG PREB PV1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PRE gate, wide for little drop
+XMVD VG VG VP VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, 20 kOhm at 2 uA
 XRV1 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
 XRV2 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
 XMVF VDD VG VF VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMVD at the same 2 uA
@@ -41,18 +41,18 @@ XMWO VF NW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 * UPPER CLAMP
 * XMCR1 and XMCR2 copy the -gm steering pair fully steered, one section unit each, so CS sits
 * where the pair's common source does at full steering. Two diode drops below it, the clamp
-* turns on near VCM plus the full steering voltage at every corner and code.
-XMCT1 CS ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* turns on near VCM plus the full steering voltage, and follows it over the corners.
+XMCT1 CS ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ section unit
 XMCT2 CS ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCR1 VSS VCM CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMCR1 VSS VCM CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as XMR2 in the section
 XMCR2 VSS VCM CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMCD1 CX1 CX1 CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMCD2 CX2 CX2 CX1 CX1 sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMCS CX2 CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 25 nA
+XMCS CX2 CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 25 nA, a tenth of the replica's tail
 XMCH VSS CX2 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on VCTL, short so its gate adds little load to the OTA
 
 * LOWER CLAMP
-XMCL VDD CB VCTL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCL VDD CB VCTL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 150 times the diode, holds VCTL about 0.2 V under CB
 XMBP CB IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA
 XMBN CB CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

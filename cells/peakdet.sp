@@ -11,11 +11,11 @@ XM2 sq IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * the output pairs device for device.
 XM3 td1 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail, 0.44 uA, short enough for the IDET line to settle in a few us
 XM4 sd1 IDET td1 VDD sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XR1 sd1 sd1p VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ degeneration, 40 kOhm a side
+XR1 sd1 sd1p VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ degeneration, 40 kOhm a side, low for gain ahead of the squarer
 XR2 sd1 sd1n VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XM5 d1p W1P sd1p sd1p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom at ss, 128 um2 for offset
 XM6 d1n W1N sd1n sd1n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR3 d1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=850 $ load, 0.83 MOhm
+XR3 d1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=850 $ load, 0.83 MOhm, pole near 2 MHz with the squarer's gates
 XR4 d1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=850
 XM7 td2 IDET VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM8 sd2 IDET td2 VDD sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
