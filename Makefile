@@ -37,7 +37,7 @@ doc/vdba_layout.png: build/layout/vdba.gds layout/snapshot.py
 # then the whole core at every crossing and at the code extremes. Figures are recorded in
 # doc/crossings.rst.
 CROSSINGS := crossings/crossings.toml
-CROSSING_BLOCKS := section section_thd cmfb ota peakdet
+CROSSING_BLOCKS := section section_thd cmfb ota ota_preset peakdet preset
 CROSSING_CORNERS := ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
 crossings: deps
