@@ -3,7 +3,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota peakdet
+BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota ota_preset peakdet preset
 
 .PHONY: $(BENCHES) deps test check pending clean layout crossings
 
@@ -50,8 +50,9 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE SIGN-OFF
-check: test
+check: test layout
 	signoff run $(CONFIG)
+	signoff run signoff/vdba.toml
 	@$(MAKE) --no-print-directory pending
 
 pending:

@@ -27,7 +27,7 @@ rctl vctl_src vctl 10k
 
 * DUT
 xdac code6 code5 code4 code3 code2 code1 code0 en iref isec1 isec2 isec3 isec4
-+ ifix1 ifix2 ifix3 ifix4 idet iota islc vcm vsetp vsetn vdd 0 dac
++ ifix1 ifix2 ifix3 ifix4 idet iota islc vcm vsetap vsetbp vsetbn vsetan vdd 0 dac
 xring out1p out1n out2p out2n out3p out3n out4p out4n z1p vctl vcm
 + isec1 isec2 isec3 isec4 ifix1 ifix2 ifix3 ifix4 vdd 0 ring
 xkick en z1p pre vdd 0 kick
@@ -42,7 +42,7 @@ cl3p out3p 0 5p
 cl3n out3n 0 5p
 cl4p out4p 0 5p
 cl4n out4n 0 5p
-xdet out1p out1n out2p out2n out3p out3n out4p out4n vsetp vsetn idet vdet vrep vdd 0 peakdet
+xdet out1p out1n out2p out2n out3p out3n out4p out4n vsetap vsetbp vsetbn vsetan idet vdet vrep vdd 0 peakdet
 rdet vdet 0 1meg
 rrep vrep 0 1meg
 riota iota vdd 1meg

@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reading it against the kit's
 model files, and a second reading of the plan and the specification added
-three cases. Each finding below has the failing case as it was shown, its
-severity, what we changed, and the bench or run that covers it now. Figures
-quoted here come from ``signoff run signoff/dunring.toml`` on commit 85b1a83,
-at tt on the schematic, unless a line says otherwise.
+three cases. A review of the first landed circuit, run at eight corners,
+added cases A to H. Each finding below has the failing case as it was shown,
+its severity, what we changed, and the bench or run that covers it now.
+Figures in the plan review tables come from ``signoff run
+signoff/dunring.toml`` on commit 85b1a83, at tt on the schematic, unless a
+line says otherwise. Figures in the last table name their own runs.
 
 Plan review
 -----------
@@ -34,31 +36,31 @@ Plan review
        negative conductance off the ring gain is 0.98 to 1.04 over the
        corners and the amplitude would be set by clipping.
      - blocks amplitude, THD, settle
-     - Designed loss pair in strong inversion, its tail a unit of the
-       section's DAC-scaled bias. The ring gain with VCTL at its floor is
-       0.66.
+     - Designed loss pair in strong inversion. Its tail became a true unit
+       of the section's DAC-scaled bias only with case E below.
      - ``section`` bench, row ``section_floor_gain`` (ring gain at the
-       -45 degree point with VCTL at its floor at most 0.9);
-       ``ring_floor`` bench, row ``ring_floor_decay``.
+       -45 degree point with VCTL at its floor at most 0.9, at codes 0, 64
+       and 127, at tt, ss and ff); ``ring_floor`` bench, row
+       ``ring_floor_decay`` at tt, ss and ff.
    * - R3
      - A negative conductance above Gm at start-up lets the -135 degree
        mode grow and can latch the sections, and the integrator winds up.
      - risks function, phase spacing, settle
-     - The -gm tail is a DAC-scaled unit steered by VCTL against VCM, so
-       the ring gain at the ceiling is 1.32 and the -135 degree mode's is
-       0.83. VCTL is preset at enable and clamped.
+     - The -gm tail is a DAC-scaled unit steered by VCTL against VCM.
+       VCTL is preset at enable and clamped (cases G and H).
      - ``section`` bench, row ``section_mode_135`` (ring gain of the
-       -135 degree mode at the ceiling below 1); ``ring_ceiling`` bench,
-       row ``ring_ceiling_order`` (outputs in order with VCTL at its
-       ceiling from enable).
+       -135 degree mode at the ceiling below 1, at codes 0, 64 and 127);
+       ``ring_ceiling`` bench, row ``ring_ceiling_order`` (outputs in order
+       with VCTL at its ceiling from enable). Both at tt, ss and ff.
    * - R4
      - The ideal formula reads 13 to 27% high, so a mid code centred on it
        leaves 100 kHz out of reach at ss and hot.
      - risks f_mid, trim, code_transfer
-     - Mid code centred near 122 kHz at tt from the loaded section's
+     - Mid code centred near 120 kHz at tt from the loaded section's
        -45 degree point.
-     - ``f_mid`` row on the ring bench; ``section`` bench prints
-       ``f45_khz``. Codes 0 and 127 at ss hot and ff cold are not run yet.
+     - ``f_mid`` row on the ring bench; row ``f45`` of the drawn section
+       (``signoff/vdba.toml``). Codes 0 and 127 at ss hot and ff cold are
+       recorded in ``doc/crossings.rst``.
    * - R5
      - The count's clock-domain crossing read stale counts from a dead or
        slow ring.
@@ -130,3 +132,116 @@ Second reading
      - Not built yet: the trim logic must abort on EN or TRIM low and
        clear DONE, and start whenever both are high.
      - Pending list, with both sequences for the logic bench.
+
+Review of the first landing
+---------------------------
+
+The first landed circuit (commit 90b9be3) was run at eight corners and its
+netlists were read again. Figures for the fixes come from ``make crossings``
+on commit cab0dd2 (recorded in ``doc/crossings.rst``), from the sign-off run
+named in the README, or from the development run a line names. All are
+schematic, except the section's own rows, which simulate the extracted
+section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A
+     - Amplitude 78.6 mV at ss with R and C low (1.62 V, -40 C) and
+       122.0 mV at ff with R and C high (1.98 V, 85 C). The detector added
+       about 6% to the setpoint's own spread and had about 4% sigma of
+       mismatch.
+     - blocks amplitude
+     - The replica pairs are driven at A cos 22.5 and A sin 22.5 degrees,
+       the ring's outputs at one instant, so the squarer's departure from
+       square law cancels. Larger pairs, halved loads and wide setpoint
+       resistor units. The balance is 99.8 to 100.6 mV over every corner
+       and crossing and 40 to 220 kHz, and the crossings give 80.5 and
+       119.8 mV. The mismatch spread is 1.8% sigma at tt, against a 1.5%
+       target (development run of the ``peakdet`` bench with ten samples).
+     - Row ``detector_balance`` (99 to 101 mV at 40, 120 and 220 kHz) and
+       ``amplitude_mismatch`` at tt, ss and ff; the ring at ``ss_low_rc``
+       and ``ff_high_rc`` in ``make crossings``.
+   * - B
+     - One ss mismatch sample reached 1.98% THD and another 229 us of
+       settling. Neither row took samples.
+     - risks THD, settle
+     - The THD came from detector pair offsets, which left a ripple at the
+       ring frequency on VDET that the proportional path passed to VCTL
+       (second harmonic). Larger pairs, 4.4 pF on VDET and VREP and
+       0.25 pF across Rz remove it. The slow settle came from a sample whose
+       ceiling ring gain was near 1.13, mended with case E, and from VCTL
+       winding past full steering, mended with case H.
+     - Rows ``thd_mismatch`` and ``settle_mismatch`` on the same ten
+       samples as ``phase_spacing``, at tt, ss and ff.
+   * - C
+     - THD 2.13% at code 127, ff, 1.98 V, -40 C (221.8 kHz).
+     - risks THD at high codes
+     - Third harmonic from the follower's current swing: at 222 kHz the pin
+       and the next section draw about 0.45 uA peak from a 2 uA follower in
+       weak inversion. The code-scaled follower sinks of case F bring it to
+       0.76% (development run of the ring at ``ff_cold``, code 127). Code 0
+       at ss still gives 2.56% (see crossings).
+     - Ring at ``ff_cold`` and ``ss_hot``, codes 0 and 127, in
+       ``make crossings``. THD at the trimmed code comes with the model.
+   * - D
+     - The project's own review rows ran only at tt.
+     - risks every review row
+     - The corner limit is dropped from every own row. The section rows
+       also run at codes 0, 64 and 127.
+     - Every own row in ``signoff/dunring.toml``, at tt, ss and ff.
+   * - E
+     - The loss tail (w=0.6 l=4) carried 2.18 ISEC units at code 0 and
+       0.93 at code 127 at ss, so at ss and code 32 the ceiling ring gain
+       was 0.969 and no code reached 100 kHz.
+     - blocks trim and code_transfer at ss
+     - The loss tail is a w=4 l=8 unit of the section's bias. The ceiling
+       at ss and code 32 is 1.21 (development run of the ``section``
+       bench).
+     - Rows ``section_floor_gain`` (at most 0.9), ``section_ceiling_gain``
+       (at least 1.1) and ``section_mode_135`` (below 1) at codes 0, 64 and
+       127, at tt, ss and ff.
+   * - F
+     - The floor ring gain was 1.010 at ff and code 127, and the whole core
+       at ff, 85 C and code 127 ran away to 295 mV.
+     - blocks function at high codes
+     - The follower's lag adds gain in proportion to Gm over its own gm.
+       Three follower sink units a side stay fixed and five follow the
+       code.
+     - The rows of case E; the ring at ``ff_cold``, code 127, in
+       ``make crossings``.
+   * - G
+     - The preset charged the 20 pF capacitor from VSETP and pulled VCM to
+       0.64 V. The proportional step threw VCTL past full steering.
+     - risks settle
+     - The capacitor's far plate is parked on VPRE, a buffered level of its
+       own that draws current only while PRE is high. VCM stays within
+       15 mV of its settled value at PRE fall. The proportional step
+       remains, bounded by the new upper clamp.
+     - ``preset`` bench, rows ``preset_vctl``, ``preset_release`` and
+       ``preset_vcm``.
+   * - H
+     - The upper VCTL clamp followed the lvt threshold, from 0.53 V at ff
+       to 0.96 V at ss, and at ff its leakage cut the OTA's DC gain to
+       36.9 dB.
+     - risks amplitude range at ff, wind-up at ss
+     - The clamp sits two diode drops below a copy of the fully steered
+       -gm pair, so it follows the steering range. At ff the OTA's DC gain
+       is 54.4 dB.
+     - ``ota`` bench, rows ``ota_dc_gain``, ``clamp_reach`` and
+       ``clamp_windup``; ``ota_preset`` bench, row ``ota_preset_pm``
+       (the OTA as preset follower).
+   * - New
+     - After enable the ring's common mode oscillated near 270 kHz with
+       about 0.35 V of swing for 60 to 200 us, at tt and ff, in the first
+       landed section too. One section's CMFB margin did not show it.
+     - risks settle, ring_floor_decay
+     - 0.13 pF MIM capacitors from each z node to the CMFB sink gates. The
+       common-mode ring gain is about 0.25 in place of 0.8.
+     - Row ``cm_ring_gain`` and ``ring_floor_decay`` at tt, ss and ff.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix that is in the design now. All were seen in ngspice on the schematic
+Each entry is a failure met while building the first cut or while closing
+the corners and drawing the section, with its cause and the fix that is in
+the design now. All were seen in ngspice on the schematic
 at tt unless the entry names another corner. Unless an entry names a project
 bench, its figures come from development decks run with ``signoff sim`` on the
 block alone, which are not kept in the project.
@@ -100,8 +101,10 @@ Preset follower ringing
    res_high_po in series with the preset switch fixed it.
 
 Upper VCTL clamp inside the working range
-   With its gate on VSS the PMOS clamp reached 1 uA at 0.62 V. Its gate is
-   now on VCM with its well on VCTL, which moves the clamp to 0.73 V.
+   With its gate on VSS the PMOS clamp reached 1 uA at 0.62 V. Its gate was
+   then put on VCM with its well on VCTL, which moved the clamp to 0.73 V at
+   tt but left it on the lvt threshold over the corners. It now follows a
+   copy of the steering pair (see "Upper clamp followed the lvt threshold").
 
 Bias, slicer and kick
 ---------------------
@@ -141,6 +144,140 @@ Slicer output undefined without bias
 NaN operating point at ss and -40 C
    The kit model returns NaN for nfet_01v8 w=0.42 l=20 at ss. The kick uses
    w=0.5 l=20.
+
+Corners, crossings and mismatch
+-------------------------------
+
+Figures in this part come from development runs of the named bench with
+``signoff sim`` on the schematic, on the commits before the merge of this
+work, unless the entry names another run.
+
+Loss tail was not a unit of the section's bias
+   XMTL (w=0.6 l=4) carried 2.18 ISEC units at code 0 and 0.93 at code 127
+   at ss, because its narrow-width bin runs strong and cold. The loss
+   outran Gm at low codes, and the ceiling ring gain at ss and code 32 was
+   0.969. XMTL is now a w=4 l=8 unit, and that gain is 1.21.
+
+Ring gain above 1 with the negative conductance off at high codes
+   The follower's lag adds gain in proportion to Gm over the follower's own
+   gm, and the follower sinks took a fixed 2 uA. At ff and code 127 the
+   floor ring gain was 1.010. Fully code-scaled sinks starved the follower
+   at code 0 and put the -135 degree mode at 0.996 at ff, so three sink
+   units a side stay fixed and five follow the code.
+
+THD at code 127 came from the follower
+   At 222 kHz the pin and the next section draw about 0.45 uA peak from the
+   follower, which ran in weak inversion at 2 uA, and the current swing
+   gave third harmonic. The ring at ff, -40 C and code 127 gave 2.14% with
+   the old section, 2.14% with only the loss tail changed and 0.73% with
+   only the follower split, so the split follower sinks mend it.
+
+Common mode oscillated after enable
+   After EN the ring's common mode swung about 0.35 V near 270 kHz for 60
+   to 200 us at tt and ff, and VCM moved 120 mV with it. One section's CMFB
+   margin was sound, but the common-mode ring gain of 0.74 to 0.80 (row
+   ``cm_ring_gain``) left the four-section loop little damping. At ff the burst outlasted the ``ring_floor``
+   window (decay ratio 11.8). 0.13 pF MIM capacitors from each z node to
+   the CMFB sink gates take the common-mode ring gain to about 0.25, and the
+   common mode settles by 40 us.
+
+Detector balance moved 6% over the corners
+   The replica pairs compared a DC input of A/sqrt 2 with the ring's sines,
+   so the squarer's higher-order terms did not cancel between them. The
+   replicas are now driven at A cos 22.5 and A sin 22.5 degrees, the
+   ring's outputs at one instant, from a four-tap setpoint string. The
+   balance stays within 99.8 to 100.6 mV over every corner, crossing and
+   40 to 220 kHz (``make crossings``).
+
+Detector read 2.7% high at 220 kHz
+   0.94% of it was the bench's own 20 kOhm and 5 pF source, which lowers
+   the amplitude at the pins, and the rest a pole of the pair loads. The
+   bench now interpolates on the amplitude at the pins, and the loads were
+   halved.
+
+Setpoint resistor spread larger than expected
+   At w=0.35 res_high_po moves -18.9% and +20.5% at the two
+   passives-against-transistors crossings, where the plan expected about
+   15.5%. The setpoint string uses wide units, which move -17.4% and
+   +18.0%, and its centre sits at 100.3 mV.
+
+THD near 2% in one ss mismatch sample
+   Detector pair offsets left a ripple at the ring frequency on VDET, and
+   the proportional path passed it to VCTL, which swung 80 mV and gave 1.6%
+   of second harmonic. Four times larger detector pairs, 4.4 pF on VDET and
+   VREP, and 0.25 pF across Rz remove it. The worst ss sample in the ring
+   bench is now 1.53% (sign-off run named in the README).
+
+Settle of 231 us in one ss mismatch sample
+   That sample's ceiling ring gain was about 1.13, so the ring grew
+   slowly, and VCTL wound 0.51 V past full steering. The loss-tail unit
+   raised the ceiling and the new upper clamp bounds VCTL.
+
+Preset without a proportional step
+   We tried parking VCTL on the preset level and letting the OTA drive the
+   capacitor's far plate, so the capacitor would hold the level less the
+   proportional term. VCTL still stepped 184 to 275 mV within 5 us of PRE
+   falling, and returning the Miller capacitor through VCTL cut the preset
+   loop's margin to 17 degrees. The follower preset stays, and the step is
+   bounded by the upper clamp.
+
+Preset level moved while the capacitor charged
+   VPRE, taken from a 224 kOhm string, moved 0.1 to 0.2 V under the
+   capacitor's charging current. A matched nfet follower now buffers it.
+
+VCM 20 mV low when PRE fell
+   The larger replica gates and the sections' start-up kicked the string.
+   8 pF on VCM brings the error to 5 mV at tt.
+
+Pole of the OTA input gates in the preset loop
+   The 128 um2 OTA input pair put a pole on PIN near 95 kHz and left 50 to
+   55 degrees of margin as a follower. 0.25 pF across Rz gives 61 to 80
+   degrees, with the unity-feedback margin still at least 56 degrees.
+
+Upper clamp followed the lvt threshold
+   The clamp took the OTA's whole 1 uA at 0.53 V at ff and 0.96 V at ss,
+   against full steering at VCM + 0.25 V, and its leakage at ff cut the
+   OTA's DC gain to 36.9 dB. It now sits two diode drops below a copy of
+   the fully steered -gm pair, so it follows the steering range.
+
+OTA has a second operating point
+   With its output high and its mirror off, the OTA holds a second state.
+   The ``ota`` bench found it at ss and now starts from a ``.nodeset``. In
+   the core it would need PIN about 0.2 V above VREP, which no run has
+   shown, and it is not guarded by a row.
+
+Layout
+------
+
+Devices drawn on top of one another
+   The kit's device generator resets the box to the origin, so the first
+   build painted every transistor at the same place. Each device size is
+   now drawn once in a cell of its own, placed with ``getcell`` and
+   flattened into ``vdba``.
+
+Lanes from both sides met in the channel
+   With one channel shared by the rows above and below, met2 lanes of
+   different nets overlapped, and the script's own check stopped the build.
+   Each side now has its own tracks, joined by met4 risers.
+
+MIM capacitance counted twice
+   With the generator's full top-plate contact, Magic extracted 87 fF
+   between INN and ZP on top of the 2 pF device, which put f45 about 4%
+   low (109.6 kHz at ff, ``signoff run signoff/vdba.toml``). The top plate
+   is now contacted through a narrow strip.
+
+Too much capacitance on z
+   ZP and ZN first ran on adjacent tracks and long z tracks carried 119 fF,
+   which took the ceiling ring gain at 85 C, ss and code 127 to 1.096.
+   Quiet nets between signal tracks, an empty slot beside each z track and
+   z-connected blocks placed one above another bring ZP to 88 fF and that
+   gain to 1.110.
+
+Mirror sources tied through the li guard ring
+   Sources were first tied to their guard ring in li with one tap an
+   array, which would have put mismatch on the mirror sources. Capacitance
+   extraction and LVS cannot see it, and it was found by reading the drawn
+   cell. Every source now has its own metal lane.
 
 Benches
 -------

@@ -1,0 +1,339 @@
+Crossings
+=========
+
+The sign-off corners are tt, ss (1.62 V, -40 C, R and C high) and ff
+(1.98 V, 85 C, R and C low). The ranges of the specification also allow
+the crossings below, which we run once outside CI with ``make crossings``.
+Their corners are defined in ``crossings/crossings.toml``, which includes
+``signoff/dunring.toml``, so every row of the project is printed there too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - R and C
+   * - ``ss`` (ss cold)
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ``ss_hot``
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ``ff_hot_low``
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ``ff_cold``
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ``ss_low_rc`` (passives against transistors)
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ``ff_high_rc`` (passives against transistors)
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+Every figure below comes from ``make crossings`` on commit cab0dd2, nominal
+(no mismatch samples). The section is simulated from its extracted layout,
+every other block from its schematic. The make target runs three commands,
+whose output folders are under ``build/crossings``:
+
+- ``signoff sim crossings/crossings.toml section section_thd cmfb ota
+  ota_preset peakdet preset --corner ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
+  --samples 0``
+- ``signoff sim crossings/crossings.toml ring`` at the same six corners
+- ``signoff sim crossings/crossings.toml ring --corner ss_hot,ff_cold --at
+  code=0,127``
+
+The last four lines of the ring table, ss cold at codes 0, 16, 32 and 47,
+came from two more runs of the same deck on the same commit,
+``signoff sim crossings/crossings.toml ring --corner ss --at code=0
+--samples 0`` and the same with ``--at code=16,32,47``.
+
+Blocks
+------
+
+Every own row of the blocks is met at every crossing. The section rows run
+at codes 0, 64 and 127.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ss_hot
+     - ff_hot_low
+     - ff_cold
+     - ss_low_rc
+     - ff_high_rc
+   * - Section f45 at code 64 (kHz)
+     - 128.7
+     - 96.2
+     - 111.1
+     - 146.4
+     - 161.2
+     - 88.7
+   * - Section floor ring gain, worst code (at most 0.9)
+     - 0.658
+     - 0.730
+     - 0.813
+     - 0.680
+     - 0.689
+     - 0.777
+   * - Section ceiling ring gain, worst code (at least 1.1)
+     - 1.187
+     - 1.110
+     - 1.295
+     - 1.400
+     - 1.228
+     - 1.228
+   * - -135 degree mode at the ceiling, worst code (below 1)
+     - 0.646
+     - 0.634
+     - 0.775
+     - 0.805
+     - 0.752
+     - 0.673
+   * - Section THD at the ceiling (%)
+     - 0.134
+     - 0.063
+     - 0.104
+     - 0.210
+     - 0.154
+     - 0.094
+   * - CMFB phase margin (deg)
+     - 62.2
+     - 63.1
+     - 60.5
+     - 59.7
+     - 57.5
+     - 64.9
+   * - Common-mode ring gain
+     - 0.22
+     - 0.22
+     - 0.24
+     - 0.25
+     - 0.26
+     - 0.21
+   * - OTA phase margin, unity feedback (deg)
+     - 85.2
+     - 68.2
+     - 56.5
+     - 69.1
+     - 61.8
+     - 75.4
+   * - OTA DC gain (dB)
+     - 79.1
+     - 68.1
+     - 54.3
+     - 66.5
+     - 79.0
+     - 54.4
+   * - OTA as preset follower, phase margin (deg)
+     - 80.5
+     - 70.1
+     - 61.6
+     - 67.7
+     - 66.2
+     - 71.1
+   * - VCTL above VCM on the upper clamp (mV)
+     - 366
+     - 313
+     - 267
+     - 238
+     - 366
+     - 268
+   * - Steering share on the upper clamp (%)
+     - 99.8
+     - 96.6
+     - 93.0
+     - 95.9
+     - 99.8
+     - 93.0
+   * - Detector balance, 40 to 220 kHz (mV)
+     - 100.0 to 100.6
+     - 100.0 to 100.2
+     - 99.8 to 100.0
+     - 100.0 to 100.2
+     - 100.0 to 100.3
+     - 100.0 to 100.2
+   * - Detector shift, common mode 20 mV off (%)
+     - 0.07
+     - 0.08
+     - 0.11
+     - 0.06
+     - 0.08
+     - 0.10
+   * - VCTL above VCM when PRE falls (mV)
+     - 302
+     - 177
+     - 94
+     - 77
+     - 130
+     - 129
+   * - VCTL above VCM 5 us later (mV)
+     - 338
+     - 251
+     - 130
+     - 264
+     - 180
+     - 252
+   * - VCM error when PRE falls (mV)
+     - -0.6
+     - 0.0
+     - 0.0
+     - -4.0
+     - 0.1
+     - -15.1
+
+Whole core
+----------
+
+The ring deck runs the whole core from enable. Rows f_mid and idd belong to
+mid code and, for idd, to tt at 1.8 V; at other codes and corners their
+figures are printed for information only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Outputs in order
+     - f (kHz)
+     - Amplitude (mV)
+     - THD (%)
+     - Settle (us)
+     - Supply (uA)
+   * - ss, 64
+     - 4
+     - 123.7
+     - 107.2
+     - 1.18
+     - 139
+     - 53.1
+   * - ss_hot, 64
+     - 4
+     - 95.0
+     - 116.2
+     - 0.65
+     - 120
+     - 54.5
+   * - ff_hot_low, 64
+     - 4
+     - 110.0
+     - 88.0
+     - 0.66
+     - 79
+     - 54.5
+   * - ff_cold, 64
+     - 4
+     - 147.0
+     - 83.0
+     - 1.19
+     - 36
+     - 55.0
+   * - ss_low_rc, 64
+     - 4
+     - 155.9
+     - 80.5
+     - 1.07
+     - 57
+     - 53.0
+   * - ff_high_rc, 64
+     - 4
+     - 89.9
+     - 119.8
+     - 0.85
+     - 82
+     - 56.9
+   * - ss_hot, 0
+     - 4
+     - 36.8
+     - 115.4
+     - 1.46
+     - **204**
+     - 31.4
+   * - ss_hot, 127
+     - 4
+     - 134.9
+     - 116.3
+     - 0.45
+     - 100
+     - 77.4
+   * - ff_cold, 0
+     - 4
+     - 58.8
+     - 82.8
+     - 1.62
+     - 127
+     - 31.7
+   * - ff_cold, 127
+     - 4
+     - 208.4
+     - 83.2
+     - 0.94
+     - 31
+     - 77.9
+   * - ss, 0
+     - 4
+     - 45.9
+     - 103.6
+     - **5.44**
+     - 177
+     - 30.9
+   * - ss, 16
+     - 4
+     - 70.5
+     - 106.6
+     - 1.96
+     - 140
+     - 36.5
+   * - ss, 32
+     - 4
+     - 90.6
+     - 106.8
+     - 1.52
+     - 146
+     - 42.1
+   * - ss, 47
+     - 4
+     - 107.2
+     - 107.0
+     - 1.32
+     - 145
+     - 47.4
+
+Misses and margins
+------------------
+
+- Settle at ss_hot and code 0 is 204 us, 4 us over the 200 us limit. The
+  ring runs at 37 kHz there, and the loop's settling is counted in ring
+  cycles more than in time. The trimmed part at ss_hot runs near code 70,
+  and mid code settles in 120 us. The case is listed on its own line in
+  ``signoff/pending`` (``crossing_settle_code0``).
+- The amplitude at the passives-against-transistors crossings is 80.5 and
+  119.8 mV, inside 80 to 120 mV by less than 0.5 mV. The setpoint resistor
+  alone moves -17.4% and +18.0% there (a development run of the resistor
+  alone, not kept in the project), so nearly the whole window goes to
+  res_high_po.
+- THD at code 0 is 5.44% at ss cold, almost all third harmonic (5.35%).
+  At code 0 every tail carries a quarter of its mid-code current, so the
+  signal pairs and the cross-coupled pair run near weak inversion at
+  -40 C. Which of them dominates is not shown by a run yet. THD
+  falls under 2% from code 16 up (1.96%), and 100 kHz at ss needs a code
+  near 40 (1.3 to 1.5%). Code 0 stays under 2% at ss_hot (1.46%) and
+  ff_cold (1.62%). The case is listed in ``signoff/pending``
+  (``crossing_thd_low_code``).
+- The 1% THD stretch is missed at several crossings, as it is at ss.

@@ -14,30 +14,31 @@ frequency.
 ## Block diagram
 
 ```
- IREF 1 uA --> dac: bias, (24 + code) x 10 nA per section, VCM and VSETP/VSETN in res_high_po
+ IREF 1 uA --> dac: bias, (24 + code) x 10 nA per section, VCM and a four-tap setpoint string in res_high_po
                  | ISEC1..4, IFIX1..4
                  v
  in1 = -out4 -> [vdba 1] -> [vdba 2] -> [vdba 3] -> [vdba 4] -> out4 (crossed back to in1)
                   |  out1      |  out2      |  out3      |  out4      OUT1P..OUT4N, 5 pF each
                   +------------+------------+------------+--> peakdet (sum of squares) --+
-                                                  VSETP/VSETN --> replica cells -------+
+                                     VSETAP..VSETAN --> replica pairs -----------------+
                                                                                       v
-                        VCTL (negative conductance of every section) <-- ota with PI network,
-                                                                         preset and clamp
- EN --> kick: PRE to the PI preset, then one current pulse from z1+
+                        VCTL (negative conductance of every section) <-- ota with loopfilter:
+                                                                         PI network, preset, clamps
+ EN --> kick: PRE to the preset, then one current pulse from z1+
  out4 --> slicer --> SLICE
 ```
 
 | Block | Cell | What it does |
 |---|---|---|
-| Ring section | `cells/vdba.sp` | Two lvt PMOS pairs into a folded cascode, 2 pF MIM coupling capacitors from each input to the opposite z node, NMOS followers to w, CMFB, a loss pair and a VCTL-steered cross-coupled pair |
+| Ring section | `cells/vdba.sp`, drawn by `layout/vdba.tcl` | Two lvt PMOS pairs into a folded cascode, 2 pF MIM coupling capacitors from each input to the opposite z node, NMOS followers to w with fixed and code-scaled sinks, CMFB with common-mode bypass capacitors, a loss pair and a VCTL-steered cross-coupled pair, every tail a unit of ISEC |
 | Ring | `cells/ring.sp` | Four sections and the crossed closing wire |
-| Bias and DAC | `cells/dac.sp` (written by `cells/dac.py`) | IREF mirrors, the 7-bit binary-weighted DAC over 24 LSB, the res_high_po string for VCM, VSETP and VSETN |
-| Detector | `cells/peakdet.sp` | A degenerated PMOS pair per output into resistor loads, then a shared-tail squarer that compares the four outputs with four replica pairs at VSETP/VSETN |
+| Bias and DAC | `cells/dac.sp` (written by `cells/dac.py`) | IREF mirrors, the 7-bit binary-weighted DAC over 24 LSB, the res_high_po string for VCM and the four setpoint taps |
+| Detector | `cells/peakdet.sp` | A degenerated PMOS pair per output into resistor loads, then a shared-tail squarer that compares the four outputs with four replica pairs driven as the ring's outputs stand at one instant |
 | OTA | `cells/ota.sp` | Two-stage Miller OTA, the integrator of the amplitude loop |
+| Loop filter | `cells/loopfilter.sp` | PI network, the preset with its own buffered level, an upper VCTL clamp that copies the steering pair, and a lower clamp |
 | Slicer | `cells/slicer.sp` | Continuous-time comparator with about 10 mV of hysteresis on out4 |
 | Kick | `cells/kick.sp` | PRE pulse after EN, then a short current pulse from z1+ |
-| Core | `cells/dunring_core.sp` | All of the above with the PI network, the VCTL preset and clamp |
+| Core | `cells/dunring_core.sp` | All of the above |
 
 ## Ports of dunring_core
 
@@ -52,70 +53,116 @@ frequency.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-`signoff run signoff/dunring.toml` on commit 85b1a83. The ring rows run the
-whole core from enable at mid code (64) at each corner: tt (1.8 V, 27 C),
-ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Rows
-with samples take ten fixed-seed mismatch samples at each corner.
+Every figure below comes from `signoff run signoff/dunring.toml` on commit
+cab0dd2 (the whole-core runs and the block benches), except the rows marked
+vdba, which come from `signoff run signoff/vdba.toml` on the same commit, and
+the two ring benches marked ``*``, which were run again by `signoff sim` on
+commit RERUN after their decks were mended. The ring rows run the whole core
+from enable at mid code (64) at each corner: tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Rows with samples
+take ten fixed-seed mismatch samples at each corner.
+
+The four ring sections are simulated from the drawn section's extracted
+netlist (capacitance only), placed in the schematic ring level with its
+estimated wire loads. Every other block is simulated from its schematic.
+Rows of one section alone (vdba, and the section rows of the project) are
+extracted. signoff's own report says "on the schematic" for the whole-core
+rows because most of their blocks are schematics.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 |
-| Supply current (idd) | at most 65 uA, tt only | 53.1 uA | 51.6 uA | 53.9 uA |
-| Frequency at mid code (f_mid) | 80 to 180 kHz | 122.6 kHz | 132.2 kHz | 119.5 kHz |
-| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.85 deg | 1.13 deg | 0.70 deg |
-| THD of each output (thd) | at most 2% | 0.66% | 0.89% | 0.57% |
-| Amplitude (amplitude) | 80 to 120 mV | 98.8 mV | 104.0 mV | 90.9 mV |
-| Amplitude, 10 samples (amplitude_mismatch, own row) | 80 to 120 mV | 92.7 to 108.7 mV | 97.7 to 110.7 mV | 81.1 to 105.4 mV |
-| Enable to 90% of amplitude (settle) | at most 200 us | 80 us | 127 us | 41 us |
-| Miller OTA phase margin (ota_pm) | at least 55 deg | 73.2 deg | 94.0 deg | 74.0 deg |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 62.8 deg | 63.8 deg | 61.1 deg |
-| THD, stretch | at most 1% | 0.66% | 0.89% | 0.57% |
-| Phase spacing, stretch | at most 1 deg | 0.85 deg | 1.13 deg, missed | 0.70 deg |
+| Supply current (idd) | at most 65 uA, tt only | 54.8 uA | | |
+| Frequency at mid code (f_mid), extracted sections | 80 to 180 kHz | 115.0 kHz | 123.7 kHz | 111.9 kHz |
+| Phase spacing error, 10 samples (phase_spacing), extracted sections | at most 3 deg | 0.78 deg | 0.94 deg | 0.67 deg |
+| THD of each output (thd) | at most 2% | 0.82% | 1.18% | 0.67% |
+| Amplitude (amplitude) | 80 to 120 mV | 99.8 mV | 107.2 mV | 89.1 mV |
+| Enable to 90% of amplitude (settle) | at most 200 us | 73 us | 139 us | 64 us |
+| Miller OTA phase margin (ota_pm) | at least 55 deg | 68.0 deg | 85.2 deg | 56.6 deg |
+| CMFB phase margin (cmfb_pm), extracted section | at least 45 deg | 61.7 deg | 62.2 deg | 60.5 deg |
+| Section -45 degree point at mid code (vdba f45), extracted | 80 to 180 kHz | 115.5 kHz | 128.6 kHz | 111.2 kHz |
+| Area of the drawn section (vdba) | reported | 26,318 um2 (320.6 x 82.1 um) | | |
+| THD, stretch | at most 1% | 0.82% | 1.18%, missed | 0.67% |
+| Phase spacing, stretch | at most 1 deg | 0.78 deg | 0.94 deg | 0.67 deg |
 
-Supply current at ss and ff is printed by the same ring runs and is not a
-row. The model, trim, trim logic and flow rows are not built yet and stand
-in `signoff/pending`, with the parts of the specification still to come.
-The review tests of `doc/design_review.rst` are rows of the project's own,
-run at tt, and all are met; their figures are in the sign-off report
-(`build/signoff/dunring/spec/table.md` after `make check`).
+The drawn section passes the kit's DRC decks (KLayout and Magic's full
+rules) with no error and matches its schematic in LVS (97 devices, 12
+ports). The model, trim, trim logic and flow rows are not built yet and
+stand in `signoff/pending`, with the other parts of the specification still
+to come.
 
-The mismatch samples judge only phase spacing and amplitude. In the same
-samples of the same run, read from their records with `benches/ringmeas.py`,
-THD reached 1.98% and the settle time 229 us in one sample at ss, so those
-two figures have little margin with mismatch at ss.
+Rows of the project's own, from the same runs:
 
-Every feedback loop is shown stable: the Miller OTA in unity feedback
-(`ota`), each section's common-mode loop (`cmfb`, and `cm_ring_gain` for the
-common mode around the four sections). The amplitude loop's margin comes with
-the model. No block is self-biased; all bias comes from IREF through the DAC.
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Amplitude, 10 samples (amplitude_mismatch) | 80 to 120 mV | 91.9 to 104.0 mV | 101.2 to 110.6 mV | **77.0** to 94.6 mV, missed |
+| THD, 10 samples (thd_mismatch) | at most 2% | 0.67 to 0.94% | 1.09 to 1.53% | 0.49 to 0.79% |
+| Settle, 10 samples (settle_mismatch) | at most 200 us | 56 to 76 us | 113 to 155 us | 44 to 74 us |
+| Detector balance, 40 to 220 kHz (detector_balance) | 99 to 101 mV | 100.04 to 100.19 mV | 100.02 to 100.59 mV | 99.81 to 100.04 mV |
+| Detector shift with 20 mV of common mode (detector_cm) | at most 6% | 0.07% | 0.07% | 0.11% |
+| Floor ring gain, codes 0, 64, 127 (section_floor_gain), extracted | at most 0.9 | 0.71 | 0.66 | 0.81 |
+| Ceiling ring gain, codes 0, 64, 127 (section_ceiling_gain), extracted | at least 1.1 | 1.24 | 1.19 | 1.30 |
+| -135 degree mode at the ceiling (section_mode_135), extracted | below 1 | 0.70 | 0.65 | 0.78 |
+| One section's THD at the ceiling (section_thd), extracted | at most 0.3% | 0.11% | 0.13% | 0.10% |
+| Common-mode ring gain (cm_ring_gain), extracted | below 1 | 0.23 | 0.22 | 0.24 |
+| Outputs in order, VCTL at its ceiling (ring_ceiling_order) ``*`` | at most 3 deg | CEIL_TT | CEIL_SS | CEIL_FF |
+| Decay, VCTL at its floor (ring_floor_decay) ``*`` | at most 0.5 | FLOOR_TT | FLOOR_SS | FLOOR_FF |
+| Slicer against the ring (slice) | at most 1% | 0.014% | 0.003% | 0.003% |
+| OTA DC gain with its loads (ota_dc_gain) | at least 50 dB | 65.7 dB | 79.1 dB | 54.4 dB |
+| OTA as preset follower, margin (ota_preset_pm) | at least 55 deg | 67.8 deg | 80.5 deg | 60.9 deg |
+| Steering share on the upper clamp (clamp_reach) | at least 90% | 95.3% | 99.8% | 93.0% |
+| VCTL above VCM on the upper clamp (clamp_windup) | at most 400 mV | 265 mV | 366 mV | 268 mV |
+| VCTL above VCM at PRE fall (preset_vctl) | -250 to 400 mV | 138 mV | 302 mV | 62 mV |
+| VCTL above VCM 5 us later (preset_release) | -250 to 400 mV | 242 mV | 338 mV | 183 mV |
+| VCM error at PRE fall (preset_vcm) | within 20 mV | -1.1 mV | -0.6 mV | -0.4 mV |
+
+The floor, ceiling and -135 degree rows show the worst of the three codes.
+amplitude_mismatch is missed at ff, where the setpoint resistor already
+puts the nominal amplitude at 89 mV and the detector's mismatch spread is
+about 2.6% sigma; it stands in `signoff/pending` with its attempts. The
+crossing corners and the code extremes are recorded in `doc/crossings.rst`,
+where two cases are missed: settle at ss, 85 C and code 0 (204 us), and THD
+at ss, -40 C and code 0 (5.44%). Both are listed in `signoff/pending`.
+
+Every feedback loop that the benches can break is shown stable: the Miller
+OTA in unity feedback (`ota`) and as the preset follower (`ota_preset`),
+each section's common-mode loop (`cmfb`), and the common mode around the
+four sections (`cm_ring_gain`). The amplitude loop's margin comes with the
+model. No block is self-biased; all bias comes from IREF through the DAC.
 
 ## Use
 
-Two commands do all the work on a machine that has the tools below:
+Three commands do all the work on a machine that has the tools below:
 
 ```
 make ring            # the whole core from enable at mid code, at tt (CORNER=ss, TEMP=-40, VDD=1.62 override)
-make check           # measurement tests, then signoff run on signoff/dunring.toml, then the pending list
+make layout          # the drawn section into build/layout/vdba.gds and its picture into doc/vdba_layout.png
+make check           # measurement tests, the layout, signoff run on both configurations, then the pending list
 ```
 
-Both install the Python packages they import (numpy, pytest) when they are
-missing. `make section`, `make ota`, `make cmfb`, `make peakdet`,
-`make ring_ceiling`, `make ring_floor` and `make section_thd` run the block
-benches the same way.
+`make ring` and `make check` install the Python packages they import (numpy,
+pytest) when they are missing. `make section`, `make ota`, `make ota_preset`,
+`make cmfb`, `make peakdet`, `make preset`, `make ring_ceiling`,
+`make ring_floor` and `make section_thd` run the block benches the same way,
+and the ring deck takes another code as `.param code` (for example
+`signoff sim signoff/dunring.toml ring --at code=127`). `make crossings` runs
+the benches at the crossing corners outside CI (`doc/crossings.rst`).
 
 The project needs `signoff`, the sign-off command that judges every row of
 the specification (see `signoff help`). Only a `SIGNOFF PASS` verdict is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, which `make check` prints. It also needs
-ngspice, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy.
+ngspice, Magic and KLayout, the SKY130 PDK under `$PDK_ROOT` and Python 3
+with numpy.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels above (`dac.sp` is written by `dac.py`) |
+| `layout/` | `vdba.tcl`, the Magic script that draws the section, and `snapshot.py`, which writes its picture |
 | `benches/` | ngspice decks, and `ringmeas.py`, the ring's measurement |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | tests of the project's own measurement code |
-| `doc/` | design review table and design failure notes |
+| `signoff/` | the two sign-off configurations (`dunring.toml` for the whole circuit, `vdba.toml` for the drawn section), their locked limits and the pending list |
+| `crossings/` | the configuration that adds the crossing corners, for `make crossings` |
+| `tests/` | tests of the project's own measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design failure notes, crossing runs and the layout picture |
