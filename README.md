@@ -57,7 +57,7 @@ Every figure below comes from `signoff run signoff/dunring.toml` on commit
 cab0dd2 (the whole-core runs and the block benches), except the rows marked
 vdba, which come from `signoff run signoff/vdba.toml` on the same commit, and
 the two ring benches marked ``*``, which were run again by `signoff sim` on
-commit RERUN after their decks were mended. The ring rows run the whole core
+commit 3c26470 after their decks were mended (`signoff sim signoff/dunring.toml ring_floor ring_ceiling --corner tt,ss,ff`). The ring rows run the whole core
 from enable at mid code (64) at each corner: tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Rows with samples
 take ten fixed-seed mismatch samples at each corner.
@@ -105,8 +105,8 @@ Rows of the project's own, from the same runs:
 | -135 degree mode at the ceiling (section_mode_135), extracted | below 1 | 0.70 | 0.65 | 0.78 |
 | One section's THD at the ceiling (section_thd), extracted | at most 0.3% | 0.11% | 0.13% | 0.10% |
 | Common-mode ring gain (cm_ring_gain), extracted | below 1 | 0.23 | 0.22 | 0.24 |
-| Outputs in order, VCTL at its ceiling (ring_ceiling_order) ``*`` | at most 3 deg | CEIL_TT | CEIL_SS | CEIL_FF |
-| Decay, VCTL at its floor (ring_floor_decay) ``*`` | at most 0.5 | FLOOR_TT | FLOOR_SS | FLOOR_FF |
+| Outputs in order, VCTL at its ceiling (ring_ceiling_order) ``*`` | at most 3 deg | 0.005 deg | 0.006 deg | 0.005 deg |
+| Decay, VCTL at its floor (ring_floor_decay) ``*`` | at most 0.5 | 2.3e-7 | 6.2e-8 | 3.0e-4 |
 | Slicer against the ring (slice) | at most 1% | 0.014% | 0.003% | 0.003% |
 | OTA DC gain with its loads (ota_dc_gain) | at least 50 dB | 65.7 dB | 79.1 dB | 54.4 dB |
 | OTA as preset follower, margin (ota_preset_pm) | at least 55 deg | 67.8 deg | 80.5 deg | 60.9 deg |
