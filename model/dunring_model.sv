@@ -1,0 +1,222 @@
+// Real-number model of the dunring ring, its amplitude loop and its slicer.
+
+`timescale 1ns / 1ps
+
+module dunring_model (
+  input  logic       en,
+  input  logic [6:0] code,
+  output logic       slice,
+  output real        f_khz,
+  output real        amp_mv
+);
+
+  localparam int CURVE = 8;                       // section runs along the bias axis
+  localparam int GROWTH = 7;                      // envelope runs along VCTL
+  localparam real STEP_US = 0.5;                  // envelope and loop update
+
+  // PARAMETERS, written by the model bench from block runs at one corner
+  real bias_base_na;                              // dac: section bias at code 0
+  real bias_bit_na [7];                           // dac: bias added by each bit
+  real curve_bias_na [CURVE];                     // section: bias points
+  real curve_f_khz [CURVE];                       // section: -45 deg point at the settled VCTL
+  real growth_vctl_v [GROWTH];                    // section: VCTL points at mid code
+  real growth_per_us [GROWTH];                    // section: ln(gain)/group delay at those points
+  real growth_f_khz;                              // section: frequency of the growth runs
+  real loop_kp_v_per_mv;                          // detector and PI: proportional gain
+  real loop_ki_v_per_mv_us;                       // detector and PI: integral gain
+  real loop_tau_us;                               // detector and PI: low-pass ahead of the integrator
+  real amp_set_mv;                                // detector: balance amplitude
+  real vctl_preset_v;                             // loop filter: VCTL while PRE is high
+  real vctl_min_v;                                // loop filter: lower clamp
+  real vctl_max_v;                                // loop filter: upper clamp
+  real preset_us;                                 // kick: PRE length after EN
+  real kick_mv;                                   // kick: amplitude the pulse leaves
+  real slice_min_mv;                              // slicer: amplitude below which SLICE stops
+
+  // FREQUENCY PER CODE
+  function automatic real bias_at(input logic [6:0] c);
+    real bias;
+    bias = bias_base_na;
+    for (int k = 0; k < 7; k++)
+      if (c[k]) bias += bias_bit_na[k];
+    return bias;
+  endfunction
+
+  // Gm follows a power of the bias between points, so the curve is read in log-log.
+  function automatic real frequency_at_bias(input real bias);
+    int i;
+    real slope;
+    i = 0;
+    while (i < CURVE - 2 && bias > curve_bias_na[i + 1]) i++;
+    slope = $ln(curve_f_khz[i + 1] / curve_f_khz[i]) / $ln(curve_bias_na[i + 1] / curve_bias_na[i]);
+    return curve_f_khz[i] * $exp(slope * $ln(bias / curve_bias_na[i]));
+  endfunction
+
+  function automatic real frequency_at(input logic [6:0] c);
+    return frequency_at_bias(bias_at(c));
+  endfunction
+
+  // ENVELOPE GROWTH AGAINST VCTL
+  // The growth runs sit at one frequency. The group delay scales with the period, so the
+  // rate scales with the frequency in use.
+  function automatic real growth_at(input real vctl, input real f);
+    int i;
+    real share;
+    i = 0;
+    while (i < GROWTH - 2 && vctl > growth_vctl_v[i + 1]) i++;
+    share = (vctl - growth_vctl_v[i]) / (growth_vctl_v[i + 1] - growth_vctl_v[i]);
+    return (growth_per_us[i] + share * (growth_per_us[i + 1] - growth_per_us[i])) * f / growth_f_khz;
+  endfunction
+
+  function automatic real settled_vctl();
+    real low, high, middle;
+    low = growth_vctl_v[0];
+    high = growth_vctl_v[GROWTH - 1];
+    for (int n = 0; n < 60; n++) begin
+      middle = 0.5 * (low + high);
+      if (growth_at(middle, growth_f_khz) > 0.0) high = middle;
+      else low = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // LOOP GAIN AND PHASE MARGIN
+  // T(s) = (kp + ki/s) / (1 + s tau) * (dsigma/dVCTL) * A / s, with s in rad/us
+  function automatic real growth_slope(input real f);
+    real v0;
+    v0 = settled_vctl();
+    return (growth_at(v0 + 0.005, f) - growth_at(v0 - 0.005, f)) / 0.01;
+  endfunction
+
+  function automatic real loop_magnitude(input real w, input real f);
+    real controller;
+    controller = $sqrt(loop_kp_v_per_mv ** 2 + (loop_ki_v_per_mv_us / w) ** 2);
+    return controller / $sqrt(1.0 + (w * loop_tau_us) ** 2) * growth_slope(f) * amp_set_mv / w;
+  endfunction
+
+  function automatic real phase_margin_deg(input real f);
+    real low, high, w;
+    low = 1e-6;
+    high = 10.0;
+    for (int n = 0; n < 80; n++) begin
+      w = $sqrt(low * high);
+      if (loop_magnitude(w, f) > 1.0) low = w;
+      else high = w;
+    end
+    w = $sqrt(low * high);
+    return 90.0 + ($atan2(w * loop_kp_v_per_mv, loop_ki_v_per_mv_us) - $atan(w * loop_tau_us)) * 180.0 / 3.141592653589793;
+  endfunction
+
+  function automatic real crossover_khz(input real f);
+    real low, high, w;
+    low = 1e-6;
+    high = 10.0;
+    for (int n = 0; n < 80; n++) begin
+      w = $sqrt(low * high);
+      if (loop_magnitude(w, f) > 1.0) low = w;
+      else high = w;
+    end
+    return $sqrt(low * high) * 1e3 / (2.0 * 3.141592653589793);
+  endfunction
+
+  // PARAMETER FILE
+  task automatic read_parameters();
+    string path, line, key;
+    int fd, count, seen;
+    real v [8];
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: cannot read %s", path);
+    seen = 0;
+    while ($fgets(line, fd)) begin
+      count = $sscanf(line, "%s %f %f %f %f %f %f %f %f", key, v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7]);
+      if (count < 1 || key.substr(0, 0) == "#") continue;
+      if (key == "bias_base_na") begin check_count(key, count, 1); bias_base_na = v[0]; end
+      else if (key == "bias_bit_na") begin check_count(key, count, 7); foreach (bias_bit_na[k]) bias_bit_na[k] = v[k]; end
+      else if (key == "curve_bias_na") begin check_count(key, count, CURVE); foreach (curve_bias_na[k]) curve_bias_na[k] = v[k]; end
+      else if (key == "curve_f_khz") begin check_count(key, count, CURVE); foreach (curve_f_khz[k]) curve_f_khz[k] = v[k]; end
+      else if (key == "growth_vctl_v") begin check_count(key, count, GROWTH); foreach (growth_vctl_v[k]) growth_vctl_v[k] = v[k]; end
+      else if (key == "growth_per_us") begin check_count(key, count, GROWTH); foreach (growth_per_us[k]) growth_per_us[k] = v[k]; end
+      else if (key == "growth_f_khz") begin check_count(key, count, 1); growth_f_khz = v[0]; end
+      else if (key == "loop_kp_v_per_mv") begin check_count(key, count, 1); loop_kp_v_per_mv = v[0]; end
+      else if (key == "loop_ki_v_per_mv_us") begin check_count(key, count, 1); loop_ki_v_per_mv_us = v[0]; end
+      else if (key == "loop_tau_us") begin check_count(key, count, 1); loop_tau_us = v[0]; end
+      else if (key == "amp_set_mv") begin check_count(key, count, 1); amp_set_mv = v[0]; end
+      else if (key == "vctl_preset_v") begin check_count(key, count, 1); vctl_preset_v = v[0]; end
+      else if (key == "vctl_min_v") begin check_count(key, count, 1); vctl_min_v = v[0]; end
+      else if (key == "vctl_max_v") begin check_count(key, count, 1); vctl_max_v = v[0]; end
+      else if (key == "preset_us") begin check_count(key, count, 1); preset_us = v[0]; end
+      else if (key == "kick_mv") begin check_count(key, count, 1); kick_mv = v[0]; end
+      else if (key == "slice_min_mv") begin check_count(key, count, 1); slice_min_mv = v[0]; end
+      else $fatal(1, "model: unknown parameter %s in %s", key, path);
+      seen++;
+    end
+    $fclose(fd);
+    if (seen != 17) $fatal(1, "model: %0d of 17 parameters in %s", seen, path);
+  endtask
+
+  function automatic void check_count(input string key, input int count, input int values);
+    if (count != values + 1) $fatal(1, "model: %s takes %0d values, %0d given", key, values, count - 1);
+  endfunction
+
+  // ENVELOPE AND LOOP
+  real vctl_v;                                    // steering of the negative conductance
+  real integral_v;                                // integrator, VCTL less its preset
+  real error_mv;                                  // detector error after its low-pass
+  realtime enabled_at;
+
+  initial begin
+    read_parameters();
+    amp_mv = 0.0;
+    vctl_v = vctl_min_v;
+    integral_v = 0.0;
+    error_mv = 0.0;
+    f_khz = 0.0;
+  end
+
+  always @(posedge en) enabled_at = $realtime;
+
+  always begin
+    #(STEP_US * 1us);
+    f_khz = frequency_at(code);
+    if (!en) begin
+      amp_mv = 0.0;
+      vctl_v = vctl_min_v;
+      integral_v = 0.0;
+      error_mv = 0.0;
+    end else if ($realtime - enabled_at < preset_us * 1us) begin
+      amp_mv = kick_mv;
+      vctl_v = vctl_preset_v;
+      integral_v = 0.0;
+      error_mv = 0.0;
+    end else begin
+      amp_mv = amp_mv * $exp(growth_at(vctl_v, f_khz) * STEP_US);
+      error_mv += (amp_mv - amp_set_mv - error_mv) * STEP_US / loop_tau_us;
+      integral_v -= loop_ki_v_per_mv_us * error_mv * STEP_US;
+      vctl_v = vctl_preset_v + integral_v - loop_kp_v_per_mv * error_mv;
+
+      // The clamps hold VCTL, and the integrator stops with it.
+      if (vctl_v > vctl_max_v) begin
+        integral_v -= vctl_v - vctl_max_v;
+        vctl_v = vctl_max_v;
+      end else if (vctl_v < vctl_min_v) begin
+        integral_v += vctl_min_v - vctl_v;
+        vctl_v = vctl_min_v;
+      end
+    end
+  end
+
+  // SLICER
+  // Each half period is scheduled at the frequency in use when it starts.
+  initial slice = 1'b0;
+
+  always begin
+    if (en && amp_mv > slice_min_mv && f_khz > 0.0) begin
+      #(0.5e6 / f_khz * 1ns);
+      slice = ~slice;
+    end else begin
+      #(STEP_US * 1us);
+    end
+  end
+
+endmodule
