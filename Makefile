@@ -3,9 +3,9 @@ CORNER  ?= tt
 PYTHON  ?= python3
 AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota ota_preset peakdet preset
+BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota ota_preset peakdet preset model
 
-.PHONY: $(BENCHES) deps test check pending clean layout crossings
+.PHONY: $(BENCHES) deps test check pending clean layout crossings trim
 
 # PYTHON PACKAGES
 deps:
@@ -15,6 +15,12 @@ deps:
 # ONE BENCH AT ONE CORNER
 $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_FLAG)
+
+# TRIM SEARCH
+# The search runs inside the model bench, after the block runs that give the model its
+# parameters, and is followed by the ring on transistors at the code found.
+trim: deps
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT_FLAG) --out build/trim/$(CORNER)
 
 # DRAWN SECTION
 # Magic exits cleanly on a script error, so the rule checks that a fresh GDS

@@ -98,10 +98,13 @@ XM49 VREP r4p sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4
 XM50 VREP r4n sq sq sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT LOADS
-* The capacitors put a pole near 30 kHz on both outputs. Pair offsets leave a ripple at the
-* ring frequency on VDET, which the PI's proportional path would pass on to VCTL.
-XCDET VDET VSS sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF
-XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+* Pair offsets leave a ripple at the ring frequency on VDET, which the PI's proportional path
+* would pass on to VCTL. The capacitors filter it with a pole near 80 kHz for the difference.
+XCDET VDET VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF
+XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 XR33 VDET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1450
 XR34 VREP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1450
+* The shunt lowers the differential gain by 0.6 and lifts the differential pole, for the
+* amplitude loop's phase margin at ss. At balance VDET equals VREP, so it carries no current there.
+XRSH VDET VREP VSS sky130_fd_pr__res_high_po w=0.35 l=4170 $ 4.5 MOhm
 .ends

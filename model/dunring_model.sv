@@ -10,13 +10,16 @@ module dunring_model (
   output real        amp_mv
 );
 
+  localparam int DAC = 9;                         // dac runs along the code axis
   localparam int CURVE = 8;                       // section runs along the bias axis
   localparam int GROWTH = 7;                      // envelope runs along VCTL
   localparam real STEP_US = 0.5;                  // envelope and loop update
 
   // PARAMETERS, written by the model bench from block runs at one corner
   real bias_base_na;                              // dac: section bias at code 0
-  real bias_bit_na [7];                           // dac: bias added by each bit
+  real bias_bit_na [7];                           // dac: bias added by each bit alone
+  real dac_sum_na [DAC];                          // dac: base plus the bits' own shares, ascending
+  real dac_out_na [DAC];                          // dac: bias measured at those codes
   real curve_bias_na [CURVE];                     // section: bias points
   real curve_f_khz [CURVE];                       // section: -45 deg point at the settled VCTL
   real growth_vctl_v [GROWTH];                    // section: VCTL points at mid code
@@ -34,12 +37,17 @@ module dunring_model (
   real slice_min_mv;                              // slicer: amplitude below which SLICE stops
 
   // FREQUENCY PER CODE
+  // The bits add up in the array, and the mirror into the sections compresses the sum at high codes.
   function automatic real bias_at(input logic [6:0] c);
-    real bias;
-    bias = bias_base_na;
+    real sum, share;
+    int i;
+    sum = bias_base_na;
     for (int k = 0; k < 7; k++)
-      if (c[k]) bias += bias_bit_na[k];
-    return bias;
+      if (c[k]) sum += bias_bit_na[k];
+    i = 0;
+    while (i < DAC - 2 && sum > dac_sum_na[i + 1]) i++;
+    share = (sum - dac_sum_na[i]) / (dac_sum_na[i + 1] - dac_sum_na[i]);
+    return dac_out_na[i] + share * (dac_out_na[i + 1] - dac_out_na[i]);
   endfunction
 
   // Gm follows a power of the bias between points, so the curve is read in log-log.
@@ -104,7 +112,7 @@ module dunring_model (
       else high = w;
     end
     w = $sqrt(low * high);
-    return 90.0 + ($atan2(w * loop_kp_v_per_mv, loop_ki_v_per_mv_us) - $atan(w * loop_tau_us)) * 180.0 / 3.141592653589793;
+    return ($atan2(w * loop_kp_v_per_mv, loop_ki_v_per_mv_us) - $atan(w * loop_tau_us)) * 180.0 / 3.141592653589793;
   endfunction
 
   function automatic real crossover_khz(input real f);
@@ -123,16 +131,18 @@ module dunring_model (
   task automatic read_parameters();
     string path, line, key;
     int fd, count, seen;
-    real v [8];
+    real v [9];
     if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot read %s", path);
     seen = 0;
     while ($fgets(line, fd)) begin
-      count = $sscanf(line, "%s %f %f %f %f %f %f %f %f", key, v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7]);
+      count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f", key, v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], v[8]);
       if (count < 1 || key.substr(0, 0) == "#") continue;
       if (key == "bias_base_na") begin check_count(key, count, 1); bias_base_na = v[0]; end
       else if (key == "bias_bit_na") begin check_count(key, count, 7); foreach (bias_bit_na[k]) bias_bit_na[k] = v[k]; end
+      else if (key == "dac_sum_na") begin check_count(key, count, DAC); foreach (dac_sum_na[k]) dac_sum_na[k] = v[k]; end
+      else if (key == "dac_out_na") begin check_count(key, count, DAC); foreach (dac_out_na[k]) dac_out_na[k] = v[k]; end
       else if (key == "curve_bias_na") begin check_count(key, count, CURVE); foreach (curve_bias_na[k]) curve_bias_na[k] = v[k]; end
       else if (key == "curve_f_khz") begin check_count(key, count, CURVE); foreach (curve_f_khz[k]) curve_f_khz[k] = v[k]; end
       else if (key == "growth_vctl_v") begin check_count(key, count, GROWTH); foreach (growth_vctl_v[k]) growth_vctl_v[k] = v[k]; end
@@ -152,7 +162,7 @@ module dunring_model (
       seen++;
     end
     $fclose(fd);
-    if (seen != 17) $fatal(1, "model: %0d of 17 parameters in %s", seen, path);
+    if (seen != 19) $fatal(1, "model: %0d of 19 parameters in %s", seen, path);
   endtask
 
   function automatic void check_count(input string key, input int count, input int values);
