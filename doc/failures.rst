@@ -106,6 +106,26 @@ Upper VCTL clamp inside the working range
    tt but left it on the lvt threshold over the corners. It now follows a
    copy of the steering pair (see "Upper clamp followed the lvt threshold").
 
+Amplitude loop rang at ss
+   The model bench's first runs put the amplitude loop's phase margin at
+   17 degrees at ss, 40 at tt and 61 at ff, with crossovers of 32, 21 and
+   11 kHz. The ring bench's record at ss showed the same thing on
+   transistors: after the start-up overshoot the envelope rang at about
+   35 kHz and lost only half of each swing per cycle. The detector's gain
+   rises by 3.5 times from ff to ss, and the crossover at ss sat on the
+   detector's own output pole. The loop's fast path is not the PI network's
+   resistor: the shared-tail squarer moves VREP against VDET, and the OTA
+   follows VREP at its positive input, so the detector's swing reaches VCTL
+   directly. Five times the input resistor, or half the zero resistor,
+   moved the margin at ss by only a few degrees and slowed the integrator,
+   which let the start-up overshoot reach 225 mV at ff. A low-pass on VREP
+   took away that fast path and left under 10 degrees. A 4.5 MOhm shunt
+   between VDET and VREP lowers the differential gain by 0.6, and output
+   capacitors of 2.2 pF in place of 4.4 pF lift the pole, which gives 66,
+   52 and 72 degrees on the model at tt, ss and ff. The ring then settles
+   at ss with no visible ringing (development runs of the controller deck
+   of the model bench, and the ring bench at tt, ss and ff).
+
 Bias, slicer and kick
 ---------------------
 
