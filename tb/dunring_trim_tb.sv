@@ -270,6 +270,9 @@ module dunring_trim_tb;
     trim = 1'b1;
     run_search("first search", first);
     check(done === 1'b1, "DONE after the first search");
+
+    // The model takes up a new code on its next 0.5 us step.
+    #1000;
     check(f_khz >= 98.0 && f_khz <= 102.0,
           $sformatf("trimmed ring at %.2f kHz, code %0d", f_khz, first));
     $display("trimmed code %0d at %.3f kHz", first, f_khz);
