@@ -5,7 +5,7 @@ AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota ota_preset peakdet preset
 
-.PHONY: $(BENCHES) deps test check pending clean layout crossings
+.PHONY: $(BENCHES) deps test check pending clean layout crossings logic flow
 
 # PYTHON PACKAGES
 deps:
@@ -44,6 +44,13 @@ crossings: deps
 	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
 	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/ring
 	signoff sim $(CROSSINGS) ring --corner ss_hot,ff_cold --at code=0,127 --samples 0 --out build/crossings/codes
+
+# TRIM LOGIC
+logic:
+	bash tb/run.sh $(CURDIR)/build/logic
+
+flow:
+	bash flow/run.sh
 
 # MEASUREMENT TESTS
 test: deps
