@@ -44,9 +44,24 @@ def count(metrics, key, path):
     return int(value)
 
 
-def violations(route_metrics, finish_metrics, route_path="route", finish_path="finish"):
+def drc_count(text, path="DRC count"):
+    """The flow's KLayout DRC count, a lone whole number."""
+    value = text.strip()
+    if not value.isdigit():
+        raise FlowReportError(f"{path}: {value!r} is not a count")
+    return int(value)
+
+
+def violations(route_metrics, finish_metrics, drc, route_path="route", finish_path="finish"):
     total = sum(count(route_metrics, key, route_path) for key in ROUTE_COUNTS)
-    return total + sum(count(finish_metrics, key, finish_path) for key in FINISH_COUNTS)
+    return total + drc + sum(count(finish_metrics, key, finish_path) for key in FINISH_COUNTS)
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FlowReportError(f"cannot read {path}: {error}")
 
 
 def corner_slacks(text, path="corner report"):
@@ -78,14 +93,12 @@ def main(work):
     route_path = logs / "5_2_route.json"
     finish_path = logs / "6_report.json"
     corner_path = reports / "6_corner_slack.rpt"
+    drc_path = reports / "6_drc_count.rpt"
     try:
-        total = violations(read_metrics(route_path), read_metrics(finish_path),
+        drc = drc_count(read_text(drc_path), drc_path)
+        total = violations(read_metrics(route_path), read_metrics(finish_path), drc,
                            route_path, finish_path)
-        try:
-            corner_text = corner_path.read_text()
-        except OSError as error:
-            raise FlowReportError(f"cannot read {corner_path}: {error}")
-        slacks = corner_slacks(corner_text, corner_path)
+        slacks = corner_slacks(read_text(corner_path), corner_path)
     except FlowReportError as error:
         print(f"flow reports: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ rm -rf "$work"
 mkdir -p "$work"
 
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-        DUNRING_ROOT="$root" NUM_CORES=3 finish > "$work/flow.log" 2>&1; then
+        DUNRING_ROOT="$root" NUM_CORES=3 finish drc > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "the flow stopped, see $work/flow.log" >&2
     exit 1

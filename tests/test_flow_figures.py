@@ -19,7 +19,7 @@ def corner_text(slow_setup=1994.04, slow_hold=0.17, fast_setup=1998.36, fast_hol
             "Startpoint: slice_reset[1]\n           0.17   slack (MET)\n")
 
 
-def write_run(root, route=ROUTE, finish=FINISH, text=None):
+def write_run(root, route=ROUTE, finish=FINISH, text=None, drc="0\n"):
     logs = root / "logs" / figures.DESIGN_PATH
     reports = root / "reports" / figures.DESIGN_PATH
     logs.mkdir(parents=True)
@@ -27,6 +27,7 @@ def write_run(root, route=ROUTE, finish=FINISH, text=None):
     (logs / "5_2_route.json").write_text(json.dumps(route))
     (logs / "6_report.json").write_text(json.dumps(finish))
     (reports / "6_corner_slack.rpt").write_text(corner_text() if text is None else text)
+    (reports / "6_drc_count.rpt").write_text(drc)
 
 
 # KNOWN ANSWERS
@@ -34,7 +35,8 @@ def write_run(root, route=ROUTE, finish=FINISH, text=None):
 def test_counts_add_up():
     route = dict(ROUTE, detailedroute__route__drc_errors=3)
     finish = dict(FINISH, finish__timing__drv__max_slew=2, finish__timing__drv__hold_violation_count=1)
-    assert figures.violations(route, finish) == 6
+    assert figures.violations(route, finish, 4) == 10
+    assert figures.drc_count("8\n") == 8
 
 
 def test_worst_of_setup_and_hold_either_way():
@@ -50,10 +52,10 @@ def test_corners_kept_apart():
 
 
 def test_whole_run(tmp_path, capsys):
-    write_run(tmp_path, finish=dict(FINISH, finish__timing__drv__max_cap=1))
+    write_run(tmp_path, finish=dict(FINISH, finish__timing__drv__max_cap=1), drc="2\n")
     assert figures.main(tmp_path) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "violations = 1", "slack_slow_ns = 0.1700", "slack_fast_ns = 0.1300"]
+        "violations = 3", "slack_slow_ns = 0.1700", "slack_fast_ns = 0.1300"]
 
 
 # MISSING OR GARBLED REPORTS
@@ -78,12 +80,19 @@ def test_bad_corner_report(text):
 ])
 def test_bad_metrics(finish):
     with pytest.raises(figures.FlowReportError):
-        figures.violations(ROUTE, finish)
+        figures.violations(ROUTE, finish, 0)
 
 
-def test_missing_report_fails(tmp_path, capsys):
+@pytest.mark.parametrize("drc", ["", "-1", "8 errors", "2.0"])
+def test_bad_drc_count(drc):
+    with pytest.raises(figures.FlowReportError):
+        figures.drc_count(drc)
+
+
+@pytest.mark.parametrize("report", ["6_corner_slack.rpt", "6_drc_count.rpt"])
+def test_missing_report_fails(tmp_path, capsys, report):
     write_run(tmp_path)
-    (tmp_path / "reports" / figures.DESIGN_PATH / "6_corner_slack.rpt").unlink()
+    (tmp_path / "reports" / figures.DESIGN_PATH / report).unlink()
     assert figures.main(tmp_path) == 1
     assert capsys.readouterr().out == ""
 
