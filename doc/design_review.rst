@@ -65,9 +65,17 @@ Plan review
      - The count's clock-domain crossing read stale counts from a dead or
        slow ring.
      - risks trim, logic_bench
-     - Gray counter in the slicer domain, sampled in the CLK32K domain.
-     - Not built yet: the trim logic and its bench come later and are on
-       the pending list.
+     - Free-running 11-bit Gray counter in the slicer domain, cleared by
+       RST_N through its own reset synchroniser, and sampled by two-flop
+       synchronisers in the CLK32K domain at each window's start and end.
+       The count is the modulo difference, so a dead ring reads 0. The
+       search waits 16 reference cycles, and code + 1 saturates at 127.
+     - ``logic`` bench, row ``logic_bench``: model rings at 0, 30, 100, 150
+       and 300 kHz, rings stopping mid-window at 30, 100 and 300 kHz, seeded
+       clock phase, and RST_N, EN and TRIM dropped mid-search. Every window
+       count must lie within one of the slicer edges counted by the
+       testbench, and a dead ring must read 0. Row ``logic_reset`` for
+       unknown outputs after reset.
    * - R6
      - Phase timed at zero crossings reads pair offsets as phase error.
      - risks phase spacing
@@ -129,9 +137,15 @@ Second reading
    * - 3
      - Dropping EN during a search can leave DONE with a false code.
      - risks trim
-     - Not built yet: the trim logic must abort on EN or TRIM low and
-       clear DONE, and start whenever both are high.
-     - Pending list, with both sequences for the logic bench.
+     - EN, TRIM and RST_N hold the search in reset through a reset
+       synchroniser. A drop of any length clears DONE at once and puts
+       CODE_IN on CODE, and a new search starts from scratch when EN and
+       TRIM are both high again.
+     - ``logic`` bench, row ``logic_bench``: EN dropped mid-search with
+       TRIM high and after DONE, TRIM dropped after DONE and mid-search,
+       EN and TRIM each dropped for less than a reference cycle. DONE must
+       fall at once, CODE must follow CODE_IN while held off, and the next
+       search must take the full 1070 to 1078 cycles.
 
 Review of the first landing
 ---------------------------
