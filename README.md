@@ -87,9 +87,9 @@ rows because most of their blocks are schematics.
 
 The drawn section passes the kit's DRC decks (KLayout and Magic's full
 rules) with no error and matches its schematic in LVS (97 devices, 12
-ports). The model, trim, trim logic and flow rows are not built yet and
-stand in `signoff/pending`, with the other parts of the specification still
-to come.
+ports). The model, trim and code transfer rows are not built yet and stand
+in `signoff/pending`, with the other parts of the specification still to
+come. The trim logic's rows are given in the next section.
 
 Rows of the project's own, from the same runs:
 
@@ -130,6 +130,116 @@ each section's common-mode loop (`cmfb`), and the common mode around the
 four sections (`cm_ring_gain`). The amplitude loop's margin comes with the
 model. No block is self-biased; all bias comes from IREF through the DAC.
 
+## Trim logic
+
+The trim logic (`rtl/dunring_trim.sv`) finds the DAC code that puts the ring
+at 100 kHz by a successive-approximation search against the 32.768 kHz
+reference. An 11-bit Gray counter clocked by SLICE runs freely and is
+cleared by RST_N. The CLK32K domain samples it through two-flop
+synchronisers, and a window's count is the modulo difference between the
+samples at its start and its end, 128 reference cycles apart. A stopped ring
+therefore reads 0, and nothing crosses from the reference domain into the
+slicer domain.
+
+A search starts whenever EN and TRIM are both high. It waits 16 reference
+cycles for the amplitude to settle, then tries each bit from the MSB. The bit
+is set, the ring gets 4 cycles to settle, its cycles are counted for 128
+reference cycles, and the bit is cleared if the count is above 391
+(100.1 kHz). A last count at code + 1, saturated at 127, keeps whichever of
+the two codes lies nearer 391, and a tie keeps the lower code. Code 0 is
+never counted, so when every bit is cleared its count is taken as 391 and
+code 0 is kept. DONE rises 1074 reference cycles (33 ms) after EN and TRIM
+are both high. CODE shows the trial code during the search and holds the
+found code while EN and TRIM stay high.
+
+EN, TRIM and RST_N hold the search in reset through a reset synchroniser. A
+drop of any of them, however short, clears DONE at once and puts CODE_IN on
+CODE, and a new search starts from scratch when EN and TRIM are high again.
+We show CODE_IN while EN is low with TRIM high as well, because the ring is
+off and any search in progress is lost. RST_N resets the slicer domain and
+the reference domain asynchronously, and each is released by its own
+synchroniser.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk32k | in | 32.768 kHz reference |
+| rst_n | in | asynchronous reset of both clock domains |
+| en | in | ring enabled |
+| trim | in | 1 runs the search, 0 passes CODE_IN to CODE |
+| slice | in | slicer output, one rising edge per ring cycle |
+| code_in[6:0] | in | stored code |
+| code[6:0] | out | code to the DAC |
+| done | out | search finished |
+
+### Testbench and reset test
+
+`make logic` runs `tb/run.sh`, which builds the testbench around the
+real-number model of the ring (`model/dunring_model.sv`) in Icarus and runs
+these cases:
+
+- flat rings at 0, 30, 100, 150 and 300 kHz, each through a full search, and
+  six more seeds at 100 and 300 kHz;
+- rings that stop in the middle of a window at 30, 100 and 300 kHz;
+- the typical model parameters (`tests/cases/model_typical.txt`) with two
+  seeds, where the first search must reach a ring frequency within 2% of
+  100 kHz and the sequences below follow.
+
+The testbench counts slicer edges itself, with no crossing, and every window
+count must lie within one of its count. A window with no slicer edge must
+read exactly 0. The testbench also follows the search with its own copy of
+the algorithm and checks CODE in every window and at DONE. The first
+reference edge falls at a seeded random time in every run. Flat rings use the
+typical parameters with a flat `curve_f_khz`, written to the run folder. At
+0 kHz the model's frequency is undefined and its slicer never starts.
+
+The sequences are TRIM dropped after DONE while CODE_IN moves, EN dropped
+mid-search with TRIM high, EN and TRIM each dropped mid-search for less than
+a reference cycle, TRIM dropped mid-search, RST_N dropped mid-search and EN
+dropped after DONE. After each drop DONE must be low at once and CODE must
+follow CODE_IN while the search is held off. The next search must take the
+full 1070 to 1078 reference cycles and find the code of the first search.
+The bench prints `failures`, the number of checks that failed.
+
+The reset test (`tb/dunring_trim_reset.sv`) keeps every input known, applies
+RST_N with the clocks stopped and then running, releases it, and prints
+`reset_unknown`, the number of output bits seen as X or Z. Note that reset
+is applied as a falling edge, because a level held low from time zero never
+triggers an asynchronous reset in simulation.
+
+The planted fault `tests/faults/gray_to_binary_bit.patch` breaks one bit of
+the Gray-to-binary conversion. On a patched copy of commit 8e437bf the
+testbench printed `failures = 225`.
+
+### Flow
+
+`make flow` runs `flow/run.sh`, which takes `dunring_trim` through the stock
+OpenROAD flow on sky130_fd_sc_hd from an empty `build/flow`. The flow repairs
+and times two corners, slow (`ss_n40C_1v60`) and fast (`ff_100C_1v95`), the
+cell libraries nearest the IP's own ss and ff corners, with a derate of 0.95
+early and 1.05 late. CLK32K is constrained at 30.518 us and SLICE at 2 us,
+shorter than the 3.3 us of the fastest ring that the counter must follow.
+The two clocks are asynchronous, and EN, TRIM, CODE_IN and RST_N are false
+paths. The script prints `violations`, the sum of the detailed router's DRC
+count, the antenna nets, the slew, capacitance, fanout, setup and hold
+violation counts of the final report and the flow's KLayout DRC count. It
+also prints the worst of setup and hold at each corner after extraction, from
+a report that the flow's final step writes. The flow's LVS is not run,
+because its `make lvs` fails as installed.
+
+| Row | Limit | Result |
+|---|---|---|
+| Testbench failures (logic_bench) | 0 | 0 |
+| Unknown outputs after reset (logic_reset) | 0 | 0 |
+| Routing, antenna, electrical and DRC violations (route) | 0 | 0 |
+| Worst slack at the slow corner (slack_slow) | at least 0 ns | 0.164 ns, hold |
+| Worst slack at the fast corner (slack_fast) | at least 0 ns | 0.124 ns, hold |
+
+These figures come from `signoff sim signoff/dunring.toml logic` and
+`signoff sim signoff/dunring.toml flow` on commit 0938082. The block has 102
+flip-flops and 6,530 um2 of cells in a 144.9 x 144.9 um die. Setup slack is
+above 1,994 ns in both clock domains. The trim logic has not been simulated
+as gates or with the transistor ring.
+
 ## Use
 
 Three commands do all the work on a machine that has the tools below:
@@ -147,13 +257,16 @@ pytest) when they are missing. `make section`, `make ota`, `make ota_preset`,
 and the ring deck takes another code as `.param code` (for example
 `signoff sim signoff/dunring.toml ring --at code=127`). `make crossings` runs
 the benches at the crossing corners outside CI (`doc/crossings.rst`).
+`make logic` runs the trim logic's testbench and reset test, and `make flow`
+its OpenROAD flow.
 
 The project needs `signoff`, the sign-off command that judges every row of
 the specification (see `signoff help`). Only a `SIGNOFF PASS` verdict is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, which `make check` prints. It also needs
-ngspice, Magic and KLayout, the SKY130 PDK under `$PDK_ROOT` and Python 3
-with numpy.
+ngspice, Magic and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with numpy, and for the trim logic Icarus Verilog, Yosys and OpenROAD with
+its flow scripts under `$FLOW_HOME`.
 
 ## Layout of the project
 
@@ -164,5 +277,8 @@ with numpy.
 | `benches/` | ngspice decks, and `ringmeas.py`, the ring's measurement |
 | `signoff/` | the two sign-off configurations (`dunring.toml` for the whole circuit, `vdba.toml` for the drawn section), their locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossing corners, for `make crossings` |
-| `tests/` | tests of the project's own measurement code, and the planted faults in `tests/faults/` |
+| `rtl/` | the trim logic |
+| `tb/` | the trim logic's testbench, its reset test and `run.sh`, which runs both |
+| `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints, hooks and report reader |
+| `tests/` | tests of the project's own measurement code and flow report reader, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, design failure notes, crossing runs and the layout picture |
