@@ -116,7 +116,7 @@ module dunring_trim (
   logic [6:0]  found;
   logic [10:0] window_start;
   logic [10:0] window_count;
-  logic [10:0] kept_count;   // count at the highest code kept so far
+  logic [10:0] kept_count;   // count at the code kept last
   logic        last_step;    // counting at found + 1
   logic        active;
   logic        done_flag;
