@@ -8,9 +8,9 @@ module trim_run;
   localparam int MID_CODE = 64;
 
   logic clk32k = 1'b0;
-  logic rst_n = 1'b0;
-  logic en = 1'b0;
-  logic trim = 1'b0;
+  logic rst_n = 1'b1;
+  logic en = 1'b1;
+  logic trim = 1'b1;
   logic slice;
   logic done;
   logic [6:0] code;
@@ -26,7 +26,9 @@ module trim_run;
   always #(CLK32K_HALF_NS * 1ns) clk32k = ~clk32k;
 
   // SEQUENCE
+  // The inputs fall after time zero, so the asynchronous reset sees an edge in Icarus.
   initial begin
+    #1 begin rst_n = 1'b0; en = 1'b0; trim = 1'b0; end
     #(3us) rst_n = 1'b1;
     #(7us) begin en = 1'b1; trim = 1'b1; end
     fork
