@@ -12,9 +12,21 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
+# TRIM LOGIC FOR D_COSIM
+# The ring deck loads the compiled logic from $ROOT/build. The wrapper goes first, so
+# its timescale also covers the logic.
+TRIM_VVP := build/dunring_trim.vvp
+TRIM_RTL := rtl/dunring_trim_cosim.sv rtl/dunring_trim.sv
+
+$(TRIM_VVP): $(TRIM_RTL)
+	@mkdir -p build
+	iverilog -g2012 -s dunring_trim_cosim -o $@ $(TRIM_RTL)
+
 # ONE BENCH AT ONE CORNER
 $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_FLAG)
+
+ring: $(TRIM_VVP)
 
 # DRAWN SECTION
 # Magic exits cleanly on a script error, so the rule checks that a fresh GDS
@@ -40,7 +52,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BLOCKS := section section_thd cmfb ota ota_preset peakdet preset
 CROSSING_CORNERS := ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
-crossings: deps
+crossings: deps $(TRIM_VVP)
 	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
 	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/ring
 	signoff sim $(CROSSINGS) ring --corner ss_hot,ff_cold --at code=0,127 --samples 0 --out build/crossings/codes
@@ -50,7 +62,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE SIGN-OFF
-check: test layout
+check: test layout $(TRIM_VVP)
 	signoff run $(CONFIG)
 	signoff run signoff/vdba.toml
 	@$(MAKE) --no-print-directory pending
