@@ -39,17 +39,28 @@ frequency.
 | Slicer | `cells/slicer.sp` | Continuous-time comparator with about 10 mV of hysteresis on out4 |
 | Kick | `cells/kick.sp` | PRE pulse after EN, then a short current pulse from z1+ |
 | Core | `cells/dunring_core.sp` | All of the above |
+| Top level | `cells/dunring.sp` | The core and the trim logic, which ngspice runs in Icarus through d_cosim, with sky130_fd_sc_hd buffers on every logic input and output |
 
-## Ports of dunring_core
+## Ports of dunring
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | IREF | in | 1 uA into the pin |
 | EN | in | 1 starts the ring, 0 removes all bias |
-| CODE6..CODE0 | in | DAC code, 64 is mid code |
+| CLK32K | in | 32.768 kHz reference clock of the trim logic |
+| RST_N | in | asynchronous reset of the trim logic, low active |
+| TRIM | in | 1 runs the frequency search after EN, 0 applies CODE_IN |
+| CODE_IN6..CODE_IN0 | in | stored DAC code, 64 is mid code |
+| CODE6..CODE0 | out | DAC code in use |
+| DONE | out | frequency search finished |
 | OUT1P..OUT4N | out | four differential sines, 45 degrees apart, common mode 0.40 V |
-| SLICE | out | logic clock from out4 |
+| SLICE | out | slicer output from out4, the logic's ring clock |
+
+The core, `dunring_core`, has the same analog ports, with CODE6..CODE0 as
+inputs and no logic ports. The bridges into and out of the logic switch at
+half the supply, and every logic pin passes through a sky130_fd_sc_hd__buf_1,
+so the DAC sees a kit gate's edges and the slicer drives a kit gate's input.
 
 ## Results
 
@@ -61,6 +72,27 @@ commit 3c26470 after their decks were mended (`signoff sim signoff/dunring.toml 
 from enable at mid code (64) at each corner: tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Rows with samples
 take ten fixed-seed mismatch samples at each corner.
+
+The ring deck has since moved from the core to the top level, `dunring`, so
+the trim logic now runs in Icarus beside the transistors. We ran it at tt
+and ss with `signoff sim signoff/dunring.toml ring --samples 0`, with TRIM
+low and a registered stand-in for the trim logic that passes CODE_IN to
+CODE. Both runs read back code 64 from the CODE pins at the end. The
+figures stay within the solver's step of the table below:
+
+| Figure | tt, core | tt, top level | ss, core | ss, top level |
+|---|---|---|---|---|
+| f_mid | 114.96 kHz | 114.96 kHz | 123.7 kHz | 123.73 kHz |
+| Amplitude | 99.8 mV | 99.8 mV | 107.2 mV | 107.3 mV |
+| THD | 0.82% | 0.82% | 1.18% | 1.18% |
+| Settle | 73.4 us | 75.6 us | 139 us | 144.5 us |
+
+ff and the mismatch samples have not been run on the top level yet. Once
+any XSPICE instance is in the deck, ngspice resolves every kit gate's edge
+(the slicer's, the flip-flop's and the buffers') where the plain deck stepped
+over them at 50 ns, so a ring run at tt takes about 300 CPU seconds against
+176 s for the core alone (27,100 time points against 20,400, both runs side
+by side on one machine).
 
 The four ring sections are simulated from the drawn section's extracted
 netlist (capacitance only), placed in the schematic ring level with its
@@ -135,13 +167,15 @@ model. No block is self-biased; all bias comes from IREF through the DAC.
 Three commands do all the work on a machine that has the tools below:
 
 ```
-make ring            # the whole core from enable at mid code, at tt (CORNER=ss, TEMP=-40, VDD=1.62 override)
+make ring            # the whole circuit from enable at mid code, at tt (CORNER=ss, TEMP=-40, VDD=1.62 override)
 make layout          # the drawn section into build/layout/vdba.gds and its picture into doc/vdba_layout.png
 make check           # measurement tests, the layout, signoff run on both configurations, then the pending list
 ```
 
 `make ring` and `make check` install the Python packages they import (numpy,
-pytest) when they are missing. `make section`, `make ota`, `make ota_preset`,
+pytest) when they are missing, and compile the trim logic with Icarus
+Verilog into `build/dunring_trim.vvp`, which the ring deck loads through
+d_cosim. `make section`, `make ota`, `make ota_preset`,
 `make cmfb`, `make peakdet`, `make preset`, `make ring_ceiling`,
 `make ring_floor` and `make section_thd` run the block benches the same way,
 and the ring deck takes another code as `.param code` (for example
@@ -152,14 +186,15 @@ The project needs `signoff`, the sign-off command that judges every row of
 the specification (see `signoff help`). Only a `SIGNOFF PASS` verdict is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, which `make check` prints. It also needs
-ngspice, Magic and KLayout, the SKY130 PDK under `$PDK_ROOT` and Python 3
-with numpy.
+ngspice with its Icarus bridge (ivlng), Icarus Verilog, Magic and KLayout,
+the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels above (`dac.sp` is written by `dac.py`) |
+| `rtl/` | the trim logic and `dunring_trim_cosim.sv`, which gives it the one input and one output vector that d_cosim needs |
 | `layout/` | `vdba.tcl`, the Magic script that draws the section, and `snapshot.py`, which writes its picture |
 | `benches/` | ngspice decks, and `ringmeas.py`, the ring's measurement |
 | `signoff/` | the two sign-off configurations (`dunring.toml` for the whole circuit, `vdba.toml` for the drawn section), their locked limits and the pending list |
