@@ -78,7 +78,8 @@ the trim logic now runs in Icarus beside the transistors. We ran it at tt
 and ss with `signoff sim signoff/dunring.toml ring --samples 0`, with TRIM
 low and a registered stand-in for the trim logic that passes CODE_IN to
 CODE. Both runs read back code 64 from the CODE pins at the end. The
-figures stay within the solver's step of the table below:
+figures stay within the solver's step of the core's, which at tt come from
+the same command on commit 10bd50c and at ss from the table below:
 
 | Figure | tt, core | tt, top level | ss, core | ss, top level |
 |---|---|---|---|---|
