@@ -27,7 +27,8 @@ xbin0 CODE_IN0 VSS VSS VDD VDD code_in0_l sky130_fd_sc_hd__buf_1
 * The bridges switch at half the supply with no band between, because an unknown
 * input reaches Icarus as x, and 0 to x to 1 is two rising edges there.
 * The logic's 1 ns output delay covers the kit flip-flop's clock to Q (0.3 ns at tt,
-* 0.6 ns at ss in the kit's Liberty), which the RTL leaves out.
+* 0.6 ns at ss in the kit's Liberty), which the RTL leaves out. The input bridges add
+* only 10 ps, because the kit buffers ahead of them already carry the input delay.
 aclk_in [clk_l rst_n_l en_l trim_l slice_l code_in6_l code_in5_l code_in4_l code_in3_l
 + code_in2_l code_in1_l code_in0_l] [clk_d rst_n_d en_d trim_d slice_d code_in6_d code_in5_d
 + code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d] logic_in
