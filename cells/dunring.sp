@@ -29,13 +29,13 @@ xbin0 CODE_IN0 VSS VSS VDD VDD code_in0_l sky130_fd_sc_hd__buf_1
 * The logic's 1 ns output delay covers the kit flip-flop's clock to Q (0.3 ns at tt,
 * 0.6 ns at ss in the kit's Liberty), which the RTL leaves out. The input bridges add
 * only 10 ps, because the kit buffers ahead of them already carry the input delay.
-aclk_in [clk_l rst_n_l en_l trim_l slice_l code_in6_l code_in5_l code_in4_l code_in3_l
+ainputs [clk_l rst_n_l en_l trim_l slice_l code_in6_l code_in5_l code_in4_l code_in3_l
 + code_in2_l code_in1_l code_in0_l] [clk_d rst_n_d en_d trim_d slice_d code_in6_d code_in5_d
 + code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d] logic_in
 atrim [clk_d rst_n_d en_d trim_d slice_d code_in6_d code_in5_d code_in4_d code_in3_d
 + code_in2_d code_in1_d code_in0_d] [done_d code6_d code5_d code4_d code3_d code2_d code1_d
 + code0_d] trim_logic
-aout [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [done_l code6_l code5_l
+aoutputs [done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [done_l code6_l code5_l
 + code4_l code3_l code2_l code1_l code0_l] logic_out
 
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
