@@ -87,8 +87,13 @@ Plan review
      - A model on the ideal formula misses the transistors by far more
        than 3%.
      - blocks model_agreement, code_transfer
-     - The model takes each code's frequency from the loaded section.
-     - Not built yet: the model is on the pending list.
+     - The model takes each code's bias from the DAC's own run and each
+       bias point's frequency from the loaded section's -45 degree point,
+       at the VCTL where the section gain is one, so the settled negative
+       conductance is in it.
+     - ``model`` bench, rows ``model_agreement`` (model against the ring on
+       transistors at mid code and at the code found) and
+       ``code_transfer``, at tt, ss and ff.
    * - R8
      - The cross-coupled pair in weak inversion adds about 1% third
        harmonic per section.
@@ -131,9 +136,11 @@ Second reading
      - THD is judged only at mid code, but a fast part trimmed down to
        100 kHz runs its pairs at lower Vov and distorts more.
      - risks THD after trim
-     - Not built yet: the ring at the code found by the model comes with
-       the model, and will print THD there too.
-     - Pending list.
+     - The model bench runs the ring on transistors at the code that the
+       trim search found on the model and prints the THD of each output
+       there.
+     - ``model`` bench, own row ``thd_trimmed`` (at most 2% at tt, ss and
+       ff).
    * - 3
      - Dropping EN during a search can leave DONE with a false code.
      - risks trim
