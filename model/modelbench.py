@@ -335,7 +335,7 @@ def run_model(folder, parameters):
     (Path(folder) / "trim_run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp: exit {run.returncode}, see trim_run.log")
-    result = {}
+    result = {"curve": []}
     for line in run.stdout.splitlines():
         fields = line.split()
         if fields[:1] == ["MODEL"]:
@@ -346,8 +346,12 @@ def run_model(folder, parameters):
                 result.update(f_mid_khz=float(fields[4]))
             elif fields[1] == "loop":
                 result.update(pm_deg=float(fields[3]), crossover_khz=float(fields[5]))
-    if {"code", "f_mid_khz", "pm_deg"} - result.keys():
+            elif fields[1] == "curve":
+                result["curve"].append((int(fields[2]), float(fields[3])))
+    if {"code", "f_mid_khz", "pm_deg"} - result.keys() or len(result["curve"]) != 128:
         raise BenchError("model run printed no result, see trim_run.log")
+    lines = ["code,f_khz"] + [f"{code},{f:.4f}" for code, f in result["curve"]]
+    (Path(folder) / "model_curve.csv").write_text("\n".join(lines) + "\n")
     return result
 
 
@@ -365,22 +369,22 @@ def kit_cells(names):
 
 
 def ring_deck(header, netlist, code):
-    bench = ROOT / "benches" / "ring.sp"
+    bench = ROOT / "benches" / "ring_code.sp"
     lines = bench.read_text().splitlines()
     includes = [line for line in lines if line.lower().startswith(".include")]
     if not includes:
-        raise BenchError("benches/ring.sp includes no top level")
+        raise BenchError("benches/ring_code.sp includes no top level")
     levels = [(bench.parent / line.split()[1]).resolve() for line in includes]
     text = "\n".join(lines[1:])
     if not re.search(r"^\.param code=\d+$", text, re.M):
-        raise BenchError("benches/ring.sp has no '.param code=' line")
+        raise BenchError("benches/ring_code.sp has no '.param code=' line")
     text = re.sub(r"^\.param code=\d+$", f".param code={code}", text, flags=re.M)
     text = "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
     text = text.replace("$ROOT", str(ROOT))
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", text))
     for level in levels:
         used |= set(re.findall(r"sky130_fd_sc_hd__\w+", level.read_text()))
-    head = f"ring at code {code}, from benches/ring.sp\n" + header_lines(header, netlist)
+    head = f"ring at code {code}, from benches/ring_code.sp\n" + header_lines(header, netlist)
     head += "".join(f".include {level}\n" for level in levels)
     return head, kit_cells(used) if used else "", text
 

@@ -45,6 +45,8 @@ module trim_run;
     $display("MODEL mid_code %0d f_khz %.4f", MID_CODE, ring.frequency_at(7'(MID_CODE)));
     $display("MODEL loop pm_deg %.3f crossover_khz %.4f settled_vctl_v %.4f",
              ring.phase_margin_deg(f_khz), ring.crossover_khz(f_khz), ring.settled_vctl());
+    for (int c = 0; c < 128; c++)
+      $display("MODEL curve %0d %.4f", c, ring.frequency_at(7'(c)));
     $finish;
   end
 
