@@ -35,6 +35,15 @@ cpinn wn 0 5p
 cnextp w2p 0 5p
 cnextn w2n 0 5p
 
+* POLY RESISTOR CHECK
+* The kit's resistor models declare themselves noiseless, so a lone res_high_po shows
+* whether ngspice gives it thermal noise at all.
+vpoly polyin 0 dc 0 ac 1
+xpoly polyin polyout 0 sky130_fd_pr__res_high_po w=2.85 l=33.1
+rpolyout polyout 0 1e12 noisy=0
+vpolydc polydc 0 1
+xpolydc polydc 0 0 sky130_fd_pr__res_high_po w=2.85 l=33.1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -60,5 +69,14 @@ echo "f_check_khz = $&f_check_khz"
 echo "onoise_100k_nv = $&density_nv"
 echo "inoise_100k_nv = $&input_nv"
 echo "gain_100k = $&gain_100k"
+
+* POLY RESISTOR
+noise v(polyout) vpoly lin 2 99k 101k
+setplot previous
+let poly_nv = onoise_spectrum[0] * 1e9
+echo "poly_noise_nv = $&poly_nv"
+op
+let poly_kohm = -1e-3 / i(vpolydc)
+echo "poly_kohm = $&poly_kohm"
 .endc
 .end
