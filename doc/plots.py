@@ -5,6 +5,7 @@ import argparse
 import io
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -32,8 +33,11 @@ def new_figure():
 
 
 def save(figure, path, label):
-    figure.text(0.01, 0.01, f"run: {label}", fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = []
+    for part in label.split("; "):
+        lines += textwrap.wrap(part, 150, initial_indent="run: ", subsequent_indent="    ")
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.35", va="bottom")
+    figure.tight_layout(rect=(0, 0.01 + 0.026 * len(lines), 1, 1))
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
@@ -110,23 +114,20 @@ def plot_code(folders, doc):
         codes, freqs = datasheet.model_curve(model)
         axes.plot(codes, freqs, color=COLOURS[corner], label=f"model, {corner}")
         labels.append(label)
-    if not labels:
-        raise DataError("no model folder at tt, ss or ff")
 
-    for corner in CORNERS:
         points = datasheet.ring_points([folder for folder, _ in folders], corner)
         if points:
             axes.plot([p[0] for p in points], [p[1] for p in points], "o", color=COLOURS[corner],
                       markerfacecolor="none", label=f"ring, {corner}")
             labels += [label_of(folders, p[2]) for p in points]
-        try:
-            log, label = find(folders, Path("spec") / "model" / corner / "trim_run.log")
-        except DataError:
-            continue
-        code, freq = trim_result(log)
-        axes.plot([code], [freq], "x", color=COLOURS[corner], markersize=8,
-                  label=f"model's trim, {corner}")
-        labels.append(label)
+
+        log = model / "trim_run.log"
+        if log.is_file():
+            code, freq = trim_result(log)
+            axes.plot([code], [freq], "x", color=COLOURS[corner], markersize=8,
+                      label=f"model's trim, {corner}")
+    if not labels:
+        raise DataError("no model folder at tt, ss or ff")
 
     axes.axhspan(TARGET_KHZ * (1 - TRIM_PCT / 100), TARGET_KHZ * (1 + TRIM_PCT / 100), color="0.85")
     axes.set_xlim(0, datasheet.CODES - 1)
@@ -134,7 +135,7 @@ def plot_code(folders, doc):
     axes.set_ylabel("frequency (kHz)")
     axes.set_title("Frequency against code, model curve and transistor ring")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="upper left", fontsize=8)
+    axes.legend(loc="lower right", fontsize=7, ncol=3)
     label = "; ".join(dict.fromkeys(labels))
     save(figure, doc / "datasheet_code.png", label)
     return label

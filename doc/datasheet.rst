@@ -1,0 +1,231 @@
+dunring
+=======
+
+dunring is a microwatt four-phase sine source for the inductive and
+capacitive sensing peripheral of a microcontroller, built at transistor level
+in SKY130 with 1.8 V devices. It gives four buffered differential outputs 45
+degrees apart at a trimmable 100 kHz, each driving 5 pF.
+
+The oscillator is a resistorless active-C ring of four VDBA all-pass
+sections of -45 degrees each, closed by one crossed wire. A slow loop holds
+the amplitude at 100 mV peak differential by steering a negative conductance
+in every section, so the outputs are never clipped and the distortion is set
+by the transconductors' linearity. A 7-bit current DAC over a fixed 24-LSB
+offset sets every section's Gm, and so the frequency. A successive
+approximation search against a 32.768 kHz reference finds the code for
+100 kHz, or a stored code is applied directly.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - IREF
+     - in
+     - 1 uA into the pin
+   * - EN
+     - in
+     - 1 starts the ring, 0 removes all bias
+   * - CLK32K
+     - in
+     - 32.768 kHz reference clock of the trim logic
+   * - RST_N
+     - in
+     - asynchronous reset of the trim logic, low active
+   * - TRIM
+     - in
+     - 1 runs the frequency search after EN, 0 applies CODE_IN
+   * - CODE_IN6..CODE_IN0
+     - in
+     - stored DAC code, 64 is mid code
+   * - CODE6..CODE0
+     - out
+     - DAC code in use
+   * - DONE
+     - out
+     - frequency search finished
+   * - OUT1P..OUT4N
+     - out
+     - four differential sines 45 degrees apart, common mode 0.40 V
+   * - SLICE
+     - out
+     - comparator output from out4, one rising edge per cycle
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -40 C to 85 C
+   * - IREF
+     - 1 uA (the testbenches feed it through 100 MOhm and 1 pF)
+   * - CLK32K
+     - 32.768 kHz
+   * - Load on each output pin
+     - 5 pF
+
+We sign off at three corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, poly
+resistors and MIM capacitors high) and ff (1.98 V, 85 C, resistors and
+capacitors low).
+
+Use
+---
+
+Apply the supply, IREF and CLK32K, and release RST_N. With TRIM low the DAC
+takes CODE_IN. When EN rises the kick presets the amplitude loop and gives
+the ring a short current pulse, and the amplitude reaches 90% of its final
+value within 200 us. EN low removes all bias.
+
+With EN and TRIM both high the trim logic searches for the code itself. It
+waits 16 reference cycles for the amplitude to settle, then tries each DAC
+bit from the MSB, counting ring cycles over 128 reference cycles against
+391 (100.1 kHz). A last count at code + 1 picks the nearer of the two codes.
+DONE rises 1074 reference cycles (about 33 ms) after EN and TRIM are both
+high, and CODE then holds the code found, which can be stored and applied
+later through CODE_IN with TRIM low. A drop of EN, TRIM or RST_N clears DONE
+at once, puts CODE_IN on CODE, and a new search starts from scratch.
+
+Figures
+-------
+
+.. include:: datasheet_figures.rst
+
+.. figure:: datasheet_outputs.png
+
+   The four differential outputs over the last two whole cycles of the ring
+   bench at tt and mid code, from the whole circuit with the ring sections
+   extracted and every other block on its schematic. Drawn by
+   ``doc/plots.py`` from |run_outputs|.
+
+.. figure:: datasheet_spectrum.png
+
+   Spectrum of out1 from the same record, a DFT over the whole settled
+   cycles of the last 300 us. The marked harmonics are taken without a
+   window over exactly those cycles, and the grey trace is windowed to show
+   the floor. Drawn by ``doc/plots.py`` from |run_outputs|.
+
+.. figure:: datasheet_code.png
+
+   Frequency against DAC code. The lines are the real-number model at each
+   corner, from the parameters that the model bench measured on the blocks.
+   The circles are the transistor ring (extracted sections, other blocks on
+   their schematics) at mid code and at the code that the model's trim
+   search found, which is marked by a cross. The band is 100 kHz +/- 2%.
+   Drawn by ``doc/plots.py`` from |run_code|.
+
+.. figure:: datasheet_corners.png
+
+   Amplitude and THD of every output at each corner, nominal and with ten
+   fixed-seed mismatch samples, from the ring bench (extracted sections,
+   other blocks on their schematics). The dashed lines are the
+   specification's limits and the dotted line is the 1% stretch row. Drawn
+   by ``doc/plots.py`` from |run_corners|.
+
+Supply current
+--------------
+
+The supply current (row ``idd``) is the mean over the whole settled cycles
+of the ring bench, with the ring running at mid code and every block
+enabled, including the slicer driving a kit flip-flop. The specification
+bounds it at tt and 1.8 V only.
+
+Drawn section
+-------------
+
+.. figure:: vdba_layout.png
+
+   The drawn vdba section, written by ``layout/snapshot.py`` (``make
+   layout``) from the layout script of commit 4b08c87, unchanged since.
+
+The ring section is the drawn block. Its input pairs are interdigitated with
+dummies, its tail, loss and folding devices are placed in common centroid,
+and its MIM capacitors lie side by side. The area row gives the bounding box
+of one section. The four sections, the DAC, detector, OTA, loop filter,
+slicer, kick and trim logic are not drawn yet, so the IP has no total area.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run, so the figure below is an estimate from ``.noise`` of one
+section, not a phase-noise figure of the oscillating ring. The bench
+(``benches/noise.sp``, the noise bench of ``records/records.toml``) places
+one extracted section with the next section as its load, as in the section
+bench, at mid code with VCTL at its floor, because the section must be
+stable for ``.noise``. The bench resistors are noiseless, so the figure
+holds the section's own devices only. The kit's poly resistors declare
+themselves noiseless, so the same bench also runs a lone res_high_po. It
+gives 8.05 nV/sqrt(Hz) for its 3.91 kOhm at tt, which is its thermal noise,
+so ngspice does count the poly resistors that the other blocks use. The
+section itself has none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure at tt, output w+ - w-
+     - Estimate
+   * - Noise density at 100 kHz
+     - 256 nV/sqrt(Hz)
+   * - Integrated from 90 kHz to 110 kHz
+     - 36.1 uV rms
+   * - Noise density at 100 kHz referred to the input
+     - 293 nV/sqrt(Hz)
+
+Against 100 mV peak (70.7 mV rms) the band noise of one section is 66 dB
+down. These figures come from ``signoff sim records/records.toml noise
+--corner tt --samples 0`` on commit 1a8703b.
+
+.. figure:: datasheet_noise.png
+
+   Output and input-referred noise density of one section in place, from
+   ``.noise`` at tt. Drawn by ``doc/plots.py`` from |run_noise|.
+
+What was not run
+----------------
+
+- Mismatch runs only at tt, ss and ff, with ten fixed-seed samples each.
+- The crossing corners (ss hot, ff cold, ff hot at low supply, and the
+  passives against the transistors) and the code extremes are run outside
+  CI, with each block's shortest bench and the whole core, and are recorded
+  in the note Crossings. Two cases missed there are open: settle at ss,
+  85 C and code 0, and THD at ss, -40 C and code 0.
+- The full 33 ms trim search on transistors is a separate record (the
+  trim_full bench of ``records/records.toml``). In CI the search runs on
+  the real-number model, and the transistor ring is then run at the code
+  that it found.
+- The noise estimate was run at tt only. No phase noise or jitter of the
+  ring was simulated.
+- Only the ring section is drawn and extracted. Every other block is
+  simulated from its schematic with estimated wire loads.
+
+Regenerating the figures
+------------------------
+
+The table and the plots are written by ``doc/plots.py`` from signoff output
+folders, which it reads only. It needs matplotlib, which CI does not
+install. Each folder is given with the command and commit that made it::
+
+   python3 doc/plots.py \
+     --run build/signoff/dunring "signoff run signoff/dunring.toml on commit ..." \
+     --vdba build/signoff/vdba "signoff run signoff/vdba.toml on commit ..." \
+     --data /tmp/noise "signoff sim records/records.toml noise on commit ..."
+
+Further ``--run`` folders fill rows that the first one lacks, and ``--data``
+folders add records for the plots only, such as a ring sweep over code
+(``signoff sim signoff/dunring.toml ring --at code=N``) or a model run.

@@ -295,6 +295,14 @@ the benches at the crossing corners outside CI (`doc/crossings.rst`).
 `make logic` runs the trim logic's testbench and reset test, and `make flow`
 its OpenROAD flow.
 
+The datasheet, `doc/datasheet.rst`, takes its figure table and plots from
+signoff output folders through `doc/plots.py`, which needs matplotlib
+(`python3 -m pip install matplotlib`). CI does not install it and does not
+run the script. Its measurements live in `doc/datasheet.py`, which needs only
+numpy and is tested with the rest. One section's noise estimate comes from
+the noise bench of `records/records.toml`
+(`signoff sim records/records.toml noise --corner tt --samples 0`).
+
 The project needs `signoff`, the sign-off command that judges every row of
 the specification (see `signoff help`). Only a `SIGNOFF PASS` verdict is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -317,4 +325,4 @@ Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME`.
 | `tb/` | the trim logic's testbench, its reset test and `run.sh`, which runs both |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints, hooks and report reader |
 | `tests/` | tests of the project's own measurement code and flow report reader, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design failure notes, crossing runs and the layout picture |
+| `doc/` | datasheet with its plot script and generated figures, design review table, design failure notes, crossing runs and the layout picture |
