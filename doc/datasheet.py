@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Figure table of the datasheet, and the measurements that its plots share."""
 
 import csv
@@ -50,20 +49,22 @@ class DataError(Exception):
 class Run:
     """One signoff output folder and the words that name it in the datasheet."""
 
-    def __init__(self, folder, label, needs_values=True):
+    def __init__(self, folder, label):
         self.folder = Path(folder)
         self.label = label
         if not self.folder.is_dir():
             raise DataError(f"no run folder at {self.folder}")
-        self.values = read_values(self.folder / VALUES) if needs_values else None
+        self.values = read_values(self.folder / VALUES)
+        self._statuses = None
 
     def sections_extracted(self):
         netlists = self.folder / "netlists"
         return (netlists / "vdba.spice").is_file() and not (netlists / "vdba.schematic.spice").is_file()
 
     def statuses(self, specs):
-        path = self.folder / TABLE
-        return read_statuses(path, specs) if path.is_file() else {}
+        if self._statuses is None:
+            self._statuses = read_statuses(self.folder / TABLE, specs)
+        return self._statuses
 
 
 # VALUES
@@ -162,6 +163,8 @@ def read_statuses(path, specs):
     signoff rewrites the closing parenthesis of a row's words, and two rows can share
     their words, so rows are matched on the words before it and in order.
     """
+    if not Path(path).is_file():
+        raise DataError(f"no signoff table at {path}")
     lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
     if len(lines) < 2 or not lines[0].startswith("| Row |"):
         raise DataError(f"{path}: not a signoff table")
@@ -262,13 +265,12 @@ def table_rows(specs, runs):
     lines = []
     for spec in specs:
         source = next((run for run in runs if any(v["row"] == spec["name"] for v in run.values)), None)
-        statuses = source.statuses(specs) if source else {}
         entries = [v for v in source.values if v["row"] == spec["name"]] if source else []
-        if source is None:
-            status = next((run.statuses(specs).get(spec["name"]) for run in runs
-                           if run.statuses(specs).get(spec["name"])), "")
+        if source:
+            status = source.statuses(specs).get(spec["name"], "")
         else:
-            status = statuses.get(spec["name"], "")
+            status = next((run.statuses(specs)[spec["name"]] for run in runs
+                           if spec["name"] in run.statuses(specs)), "")
         line = {
             "name": spec["name"],
             "limit": limit_text(spec),
@@ -380,6 +382,23 @@ def spectrum_dbc(time, signal, window=ringmeas.WINDOW_S):
     spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * taper))
     bins = np.arange(len(spectrum)) * freq / cycles
     return bins, 20 * np.log10(np.maximum(spectrum, 1e-30) / spectrum[cycles])
+
+
+# NOISE RECORD
+
+def read_noise(path):
+    """Frequency, output and input-referred noise density from the noise bench's wrdata file."""
+    if not Path(path).is_file() or not Path(path).read_text().strip():
+        raise DataError(f"no noise record at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise DataError(f"{path}: {error}") from None
+    if data.shape[1] != 3 or len(data) < 10 or not np.all(np.isfinite(data)) or np.any(data[:, 1:] <= 0):
+        raise DataError(f"{path}: expected columns frequency, output and input noise")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DataError(f"{path}: frequency does not increase")
+    return data
 
 
 # MODEL CURVE, as in model/dunring_model.sv

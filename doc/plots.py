@@ -196,7 +196,7 @@ def plot_corners(runs, doc):
 
 def plot_noise(folders, doc):
     path, label = find(folders, Path("spec") / "noise" / "tt" / "noise.dat")
-    data = read_noise(path)
+    data = datasheet.read_noise(path)
     figure, axes = new_figure()
     axes.loglog(data[:, 0] / 1e3, data[:, 1], label="output, w+ - w-")
     axes.loglog(data[:, 0] / 1e3, data[:, 2], label="referred to the input")
@@ -211,16 +211,6 @@ def plot_noise(folders, doc):
     axes.legend(fontsize=8)
     save(figure, doc / "datasheet_noise.png", label)
     return label
-
-
-def read_noise(path):
-    try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise DataError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: expected columns frequency, output and input noise")
-    return data
 
 
 # MAIN

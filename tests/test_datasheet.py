@@ -219,3 +219,83 @@ def test_ring_sweep_folders_give_their_code():
     assert match["corner"] == "ss_hot" and match["code"] == "0"
     assert datasheet.CODE_FOLDER.match("tt_code_47")["code"] == "47"
     assert datasheet.CODE_FOLDER.match("tt_sample_3") is None
+
+
+# NOISE RECORD
+
+def test_noise_record_is_read(tmp_path):
+    rows = "\n".join(f"{1e3 * 10 ** (k / 10):.6e} {250e0:.6e} {290e0:.6e}" for k in range(31))
+    data = datasheet.read_noise(write(tmp_path / "noise.dat", rows + "\n"))
+    assert data.shape == (31, 3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "1e3 250 290\n2e3 240\n",
+    "".join(f"{k}e3 250\n" for k in range(1, 20)),
+    "".join(f"{k}e3 250 nan\n" for k in range(1, 20)),
+    "".join(f"{20 - k}e3 250 290\n" for k in range(1, 20)),
+])
+def test_garbled_noise_record_fails(tmp_path, text):
+    with pytest.raises(DataError):
+        datasheet.read_noise(write(tmp_path / "noise.dat", text))
+
+
+def test_missing_noise_record_fails(tmp_path):
+    with pytest.raises(DataError):
+        datasheet.read_noise(tmp_path / "noise.dat")
+
+
+# WHOLE TABLE
+
+TABLE_MD = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current, whole circuit running (transistors) | at most 65 | 54.8 | uA | tt | 54.8 | 54.8 | met on the schematic |
+| Peak differential amplitude of each output, untrimmed (transistors) | at least 80, at most 120 | 89.1 | mV | ff | 89.1 | 107.2 | met on the schematic |
+| Common-mode feedback loop phase margin of a ring section in place (schematic) | at least 45 | 60.5 | deg | ff | 60.5 | 62.2 | met |
+"""
+
+RUN_VALUES = """row,where,value,unit,netlist
+idd,tt,54.8,uA,schematic
+amplitude,tt,99.8,mV,schematic
+amplitude,ss,107.2,mV,schematic
+amplitude,ff,89.1,mV,schematic
+amplitude,ff,89.3,mV,schematic
+cmfb_pm,tt,61.7,deg,configured
+cmfb_pm,ss,62.2,deg,configured
+cmfb_pm,ff,60.5,deg,configured
+"""
+
+
+def make_run(tmp_path, values=RUN_VALUES):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "netlists").mkdir()
+    write(tmp_path / "netlists" / "vdba.spice", "")
+    write(tmp_path / "spec" / "values.csv", values)
+    write(tmp_path / "spec" / "table.md", TABLE_MD)
+    return datasheet.Run(tmp_path, "test run")
+
+
+def test_table_of_the_project_configuration(tmp_path):
+    run = make_run(tmp_path)
+    specs = datasheet.read_config(datasheet.ROOT / "signoff" / "dunring.toml")
+    lines = {line["name"]: line for line in datasheet.table_rows(specs, [run])}
+    assert lines["idd"]["limit"] == "at most 65 uA, tt only"
+    assert lines["amplitude"]["ff"] == "89.10"
+    assert lines["amplitude"]["netlist"] == "ring"
+    assert lines["cmfb_pm"]["netlist"] == "extracted"
+    assert lines["cmfb_pm"]["status"] == "met"
+    assert lines["trim"]["tt"] == "" and lines["trim"]["status"] == "not run"
+
+
+def test_table_refuses_rows_that_the_configuration_lacks(tmp_path):
+    run = make_run(tmp_path, RUN_VALUES + "gain_db,tt,50,dB,schematic\n")
+    with pytest.raises(DataError):
+        datasheet.write_table(tmp_path / "out.rst", datasheet.ROOT / "signoff" / "dunring.toml", [run])
+
+
+def test_run_without_its_table_fails(tmp_path):
+    run = make_run(tmp_path)
+    (tmp_path / "spec" / "table.md").unlink()
+    with pytest.raises(DataError):
+        datasheet.table_rows(datasheet.read_config(datasheet.ROOT / "signoff" / "dunring.toml"), [run])
