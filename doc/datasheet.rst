@@ -103,6 +103,8 @@ at once, puts CODE_IN on CODE, and a new search starts from scratch.
 Figures
 -------
 
+The table is written by ``doc/plots.py`` from the runs named under it.
+
 .. include:: datasheet_figures.rst
 
 .. figure:: datasheet_outputs.png
@@ -168,11 +170,11 @@ section, not a phase-noise figure of the oscillating ring. The bench
 one extracted section with the next section as its load, as in the section
 bench, at mid code with VCTL at its floor, because the section must be
 stable for ``.noise``. The bench resistors are noiseless, so the figure
-holds the section's own devices only. The kit's poly resistors declare
-themselves noiseless, so the same bench also runs a lone res_high_po. It
-gives 8.05 nV/sqrt(Hz) for its 3.91 kOhm at tt, which is its thermal noise,
-so ngspice does count the poly resistors that the other blocks use. The
-section itself has none.
+holds the section's own devices only. The kit's resistor models carry
+isnoisy=0, which ngspice does not act on. A lone res_high_po in the same
+bench gives 8.05 nV/sqrt(Hz) for its 3.91 kOhm at tt, its thermal noise, so
+the poly resistors of the other blocks are counted too. The section itself
+has no resistor.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +215,10 @@ What was not run
   ring was simulated.
 - Only the ring section is drawn and extracted. Every other block is
   simulated from its schematic with estimated wire loads.
+- The trim logic runs as RTL in Icarus beside the transistors. Its gate
+  netlist from the OpenROAD flow is not simulated.
+- Rows still open stand in ``signoff/pending`` and show in the table as
+  missed or not run.
 
 Regenerating the figures
 ------------------------
