@@ -205,6 +205,7 @@ def plot_noise(folders, doc):
     axes.set_ylabel("noise density (nV/sqrt(Hz))")
     axes.set_title("One section in place, .noise at tt, VCTL at its floor")
     axes.grid(True, which="both", alpha=0.3)
+    axes.xaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(ScalarFormatter())
     axes.tick_params(axis="y", which="minor", labelsize=7)
