@@ -23,6 +23,7 @@ from datasheet import CORNERS, DataError, Run, ringmeas  # noqa: E402
 SIZE_IN = (7.0, 4.5)
 DPI = 100
 PALETTE = 64                                      # colours kept, to hold each PNG under 100 kB
+MAX_BYTES = 100_000
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 TARGET_KHZ = 100.0
 TRIM_PCT = 2.0
@@ -43,6 +44,8 @@ def save(figure, path, label):
     plt.close(figure)
     image = Image.open(buffer).convert("RGB")
     image.quantize(colors=PALETTE, dither=Image.Dither.NONE).save(path, optimize=True)
+    if Path(path).stat().st_size > MAX_BYTES:
+        raise DataError(f"{path} is larger than {MAX_BYTES} bytes")
 
 
 def find(folders, relative):
@@ -165,6 +168,7 @@ def plot_corners(runs, doc):
             raise DataError(f"no run holds the row {name}")
         rows[name] = (source, [v for v in source.values if v["row"] == name])
 
+    count = len({v["sample"] for v in rows["amplitude_mismatch"][1]})
     figure, (amp_axes, thd_axes) = plt.subplots(1, 2, figsize=SIZE_IN, dpi=DPI)
     for axes, nominal, samples, unit in ((amp_axes, "amplitude", "amplitude_mismatch", "mV"),
                                          (thd_axes, "thd", "thd_mismatch", "%")):
@@ -172,7 +176,7 @@ def plot_corners(runs, doc):
             spread = [v["value"] for v in rows[samples][1] if v["corner"] == corner]
             offsets = np.linspace(-0.15, 0.15, len(spread)) if spread else []
             axes.plot(position + 0.1 + np.asarray(offsets) * 0.5, spread, ".", color="0.5",
-                      label="10 samples" if position == 0 else None)
+                      label=f"{count} samples" if position == 0 else None)
             centre = [v["value"] for v in rows[nominal][1] if v["corner"] == corner]
             axes.plot([position - 0.15] * len(centre), centre, "o", color=COLOURS[corner],
                       label="nominal" if position == 0 else None)
