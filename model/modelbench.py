@@ -394,7 +394,9 @@ def run_ring(folder, header, netlist, code):
     run_folder.mkdir(exist_ok=True)
     head, cells, body = ring_deck(header, netlist, code)
     (run_folder / "kitcells.spice").write_text(cells)
-    run_spice(run_folder, "ring", head + ".include kitcells.spice\n" + body + "\n")
+    # The cells include ring.sp by a relative path, and ngspice looks in the run folder first,
+    # so the deck must not be called ring.sp.
+    run_spice(run_folder, "deck", head + ".include kitcells.spice\n" + body + "\n")
     return ringmeas.analyse(ringmeas.read_record(run_folder / ringmeas.RECORD))
 
 
