@@ -321,7 +321,8 @@ Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME`.
 | `benches/` | ngspice decks, and `ringmeas.py`, the ring's measurement |
 | `signoff/` | the two sign-off configurations (`dunring.toml` for the whole circuit, `vdba.toml` for the drawn section), their locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossing corners, for `make crossings` |
-| `rtl/` | the trim logic |
+| `model/` | the real-number model of the ring and its amplitude loop, the model bench `modelbench.py` and the trim run on the model |
+| `records/` | the configuration of runs too long for CI (the trim on transistors, the noise estimate), recorded in `doc/records.rst` |
 | `tb/` | the trim logic's testbench, its reset test and `run.sh`, which runs both |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints, hooks and report reader |
 | `tests/` | tests of the project's own measurement code and flow report reader, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
