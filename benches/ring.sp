@@ -57,7 +57,10 @@ xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(en) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) i(vsupply) v(slice)
 + v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 1.01m 0 50n
+* 0.76 ms with a 100 ns step keeps the mismatch runs inside CI's time. In development runs the
+* amplitude in the last 0.3 ms read within 0.4% of its value at 1 ms, and a 50 ns step moved f
+* by 0.03%, the amplitude by 0.1% and THD by 0.01 percentage point.
+tran 20n 0.76m 0 100n
 let en = v(en)
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)

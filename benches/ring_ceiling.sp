@@ -54,7 +54,8 @@ xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(en) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) i(vsupply) v(slice)
-tran 20n 1.01m 0 50n
+* Run as long as the ring bench, 0.76 ms with a 100 ns step.
+tran 20n 0.76m 0 100n
 let en = v(en)
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)

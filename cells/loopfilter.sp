@@ -2,12 +2,10 @@
 
 * PI NETWORK
 XRIN VDET PIN VSS sky130_fd_pr__res_high_po w=0.35 l=4170 $ 4.5 MOhm, scaled with the detector slope
-XRZ VCTL PZ VSS sky130_fd_pr__res_high_po w=0.35 l=5000 $ 5 MOhm, zero at 1.6 kHz with 20 pF
+XRZ VCTL PZ VSS sky130_fd_pr__res_high_po w=0.35 l=5000 $ 5 MOhm, zero at 3.2 kHz with 10 pF
 XCZ VCTL PZ sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, cancels the pole of the OTA's input gates on PIN
-XCI1 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI1 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF in two, the integral path that ends the start-up overshoot
 XCI2 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCI3 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCI4 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * PRESET
 * While PRE is high the OTA follows VREP and the capacitor's far plate sits on VPRE, its own
@@ -31,7 +29,7 @@ XMVD VG VG VP VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XRV1 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
 XRV2 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
 XMVF VDD VG VF VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMVD at the same 2 uA
-XRVF VF VPRE VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ 50 kOhm, keeps the OTA follower stable against 20 pF
+XRVF VF VPRE VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ 100 kOhm, keeps the OTA follower stable against 10 pF
 XMW1 PV2 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 PV2 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWS NW PREB PV2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -318,3 +318,31 @@ Kit flip-flop misses clock edges at 50 ns time steps
    flip-flop stays on SLICE as its load, and the figure is taken from SLICE.
    Logic clocked by SLICE in a transistor run will need a finer step around
    its edges.
+
+Model bench's rings never started
+   The model bench first wrote its ring decks as ``ring.sp`` in their run
+   folders. ``cells/dunring_core.sp`` includes ``ring.sp`` by a relative
+   path, and ngspice looks in the working folder first, so every deck
+   included itself and ngspice stayed in its parser with no output. The
+   decks are now called ``deck.sp``.
+
+Ring runs with the logic took 1.7 times as long
+   With the trim logic in d_cosim, any XSPICE instance in the deck made
+   ngspice resolve every kit gate's edge, and a 1 ms ring run at tt took
+   about 300 CPU seconds against 176 s for the core alone. Removing SLICE
+   or CLK32K from the logic, slower output bridges or the bench's flip-flop
+   each changed the step count by under 3% (200 us development runs). With
+   33 ring runs a sign-off run went well past CI's 30 minutes. The fix came
+   from the loop (next entry): the ring now settles early enough for a
+   0.76 ms run, and a 100 ns maximum step moves no figure by more than 0.1%.
+
+Amplitude loop's slow tail
+   After the start-up overshoot the amplitude crept down over about 0.6 ms
+   at ff (149 mV at 0.12 ms, 92 mV at 0.5 ms, 89 mV at 1 ms), because the
+   PI zero sat near 1 kHz. Half the integrating capacitance (10 pF in two
+   units) halves that time constant. The margin on the model falls by about
+   2 degrees at ss and 7 at ff, and the amplitude in the 0.46 to 0.76 ms
+   window reads within 0.4% of its value at 1 ms at every corner. The preset follower then needs 100 kOhm in
+   series with the capacitor's far plate to keep its margin above 55
+   degrees at ff (development runs of the ``ring``, ``ota_preset`` and
+   ``preset`` benches and of the model bench's controller deck).

@@ -160,8 +160,9 @@ at ss, -40 C and code 0 (5.44%). Both are listed in `signoff/pending`.
 Every feedback loop that the benches can break is shown stable: the Miller
 OTA in unity feedback (`ota`) and as the preset follower (`ota_preset`),
 each section's common-mode loop (`cmfb`), and the common mode around the
-four sections (`cm_ring_gain`). The amplitude loop's margin comes with the
-model. No block is self-biased; all bias comes from IREF through the DAC.
+four sections (`cm_ring_gain`). The amplitude loop's margin is taken on the
+model (`amp_loop_pm`). No block is self-biased; all bias comes from IREF
+through the DAC.
 
 ## Trim logic
 
@@ -272,6 +273,59 @@ These figures come from `signoff sim signoff/dunring.toml logic` and
 flip-flops and 6,530 um2 of cells in a 144.9 x 144.9 um die. Setup slack is
 above 1,994 ns in both clock domains. The trim logic has not been simulated
 as gates or with the transistor ring.
+
+## Real-number model
+
+`model/dunring_model.sv` stands in for the ring wherever a record is too long
+for transistors, such as the 33 ms trim search. It reads like its equations:
+
+- The section bias at a code is the DAC's offset plus the share of every set
+  bit, each taken from the DAC alone, and then the compression that the DAC
+  shows at high codes (`bias_at`).
+- The ring frequency at a bias is the loaded section's -45 degree point at
+  the VCTL where the section's gain is one, so the settled negative
+  conductance is in it. Between bias points the curve is read as a power law
+  (`frequency_at_bias`). The ideal Gm tan(pi/8)/(2 pi C) is not used.
+- The envelope grows as dA/dt = sigma(VCTL) A, with sigma = ln(g)/tau_g from
+  the section's gain g and group delay tau_g at its -45 degree point. sigma
+  is scaled with the frequency in use.
+- The detector, OTA and PI network act as VCTL = VPRE - (kp e + ki
+  integral of e), where e is the amplitude error behind a low-pass of time
+  constant tau, and VCTL is held between its clamps.
+- The loop gain is T(s) = (kp + ki/s)/(1 + s tau) (dsigma/dVCTL) A/s, and
+  its phase margin is the model's `amp_pm_deg`.
+- SLICE toggles every half period while the amplitude is above the slicer's
+  hysteresis.
+
+The model bench (`model/modelbench.py`, bench `model`) takes every parameter
+from block runs at the corner it is given, through the netlists that signoff
+supplies:
+
+| Parameter | Block run |
+|---|---|
+| bias at code 0, each bit's share, compression at codes 0 to 127 in steps of 16 | the DAC alone, loaded by the sections' bias diodes |
+| frequency at 8 bias points, envelope growth at 7 VCTL points | one extracted section in place with the next one as its load, AC, 56 + 7 runs |
+| kp, ki, tau, VPRE | detector, OTA and loop filter with the ring's outputs held at one instant and their amplitude modulated, AC, fitted from 10 Hz to 30 kHz |
+| VCTL clamps | the same circuit with the amplitude 30% low and 30% high |
+| PRE length | the kick alone from EN |
+
+The bench writes the parameters with their sources to `model_params.txt`,
+runs the trim search on the model with `rtl/dunring_trim.sv` in Icarus
+(`model/trim_run.sv`), and then runs the core on transistors
+(`benches/ring_code.sp`, extracted sections) at mid code and at the code the
+search found. It prints `amp_pm_deg`, `f_trim_khz` (model at the code found),
+`f_code_khz` (transistors at the code found), `f_error_pct` (model against
+transistors at both codes) and `thd_trimmed_pct` for each output at the code
+found. It also prints the margin taken straight from the AC data of the
+controller run (`amp_pm_table_deg`), which agrees with the model's within
+5 degrees.
+
+`make model` runs the bench at one corner (CORNER, TEMP and VDD as for
+`make ring`). `make trim` runs the same bench into `build/trim/`, since the
+trim search on the model and the ring at the code found are part of it. The
+33 ms trim on transistors with the logic in d_cosim is run outside CI by
+`signoff sim records/records.toml trim_full --corner tt`, and recorded in
+`doc/records.rst`.
 
 ## Use
 
