@@ -415,14 +415,18 @@ def main():
     except KeyError as missing:
         print(f"modelbench: {missing} is not set", file=sys.stderr)
         return 2
+    search_only = sys.argv[1:] == ["--search"]
+    if sys.argv[1:] and not search_only:
+        print(f"modelbench: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        return 2
     try:
-        return bench(folder, header, netlist, vdd)
+        return bench(folder, header, netlist, vdd, search_only)
     except (BenchError, ringmeas.RecordError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 
 
-def bench(folder, header, netlist, vdd):
+def bench(folder, header, netlist, vdd, search_only=False):
     # DAC
     codes = sorted(set(DAC_CODES + [1 << bit for bit in range(BITS)]))
     dac = parse_dac(run_spice(folder, "dac", dac_deck(header, netlist, vdd, codes)), codes)
@@ -512,6 +516,10 @@ def bench(folder, header, netlist, vdd):
 
     # MODEL
     model = run_model(folder, parameters)
+    if search_only:
+        print(f"code_found = {model['code']}")
+        print(f"f_trim_khz = {model['f_khz']:.4f}")
+        return 0
 
     # RING ON TRANSISTORS
     codes_run = sorted({MID_CODE, model["code"]})
