@@ -23,4 +23,9 @@ The ``noise`` bench estimates one section's output noise from ``.noise``,
 because ngspice has no periodic noise analysis. The datasheet gives the
 figures and their limits.
 
-NOISE
+At tt, ``signoff sim records/records.toml noise --corner tt --samples 0``
+on commit ba586ca printed an output noise density of 256 nV/sqrt(Hz) at
+100 kHz, 36.1 uV rms from 90 to 110 kHz, and 293 nV/sqrt(Hz) referred to
+the input (schematic deck, extracted section). A lone res_high_po of
+3.91 kOhm in the same deck gave 8.05 nV/sqrt(Hz), its thermal noise, so the
+kit's poly resistors are noisy in ``.noise``. Only tt was run.
