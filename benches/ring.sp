@@ -53,11 +53,6 @@ cl4n out4n 0 5p
 xff slice ffd en 0 0 vdd vdd ffq sky130_fd_sc_hd__dfrtp_1
 xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
 
-* Device bypass skips the evaluation of devices whose terminals have not moved, such as the DAC's
-* units, and takes about 45% off a ring run. Against a run without it, f moved by 0.02%, the
-* supply current by 0.8% and THD by 0.01 percentage point (development runs at tt).
-.option bypass=1
-
 .control
 set num_threads=1
 save v(en) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) i(vsupply) v(slice)
