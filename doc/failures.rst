@@ -332,9 +332,13 @@ Ring runs with the logic took 1.7 times as long
    about 300 CPU seconds against 176 s for the core alone. Removing SLICE
    or CLK32K from the logic, slower output bridges or the bench's flip-flop
    each changed the step count by under 3% (200 us development runs). With
-   33 ring runs a sign-off run went well past CI's 30 minutes. The fix came
-   from the loop (next entry): the ring now settles early enough for a
-   0.76 ms run, and a 100 ns maximum step moves no figure by more than 0.1%.
+   33 ring runs a sign-off run went well past CI's 30 minutes. The ring now
+   settles early enough for a 0.76 ms run (next entry), a 100 ns maximum
+   step moves no figure by more than 0.1%, and KLU takes about a third off
+   each run with the same figures. Device bypass took another 45% off, but
+   at ff it let the outputs drift to 94 mV of differential offset while EN
+   was still low, which shortened the settle figure at ff from 70 to 12 us.
+   It is not used.
 
 Amplitude loop's slow tail
    After the start-up overshoot the amplitude crept down over about 0.6 ms
