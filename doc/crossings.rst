@@ -337,3 +337,20 @@ Misses and margins
   ff_cold (1.62%). The case is listed in ``signoff/pending``
   (``crossing_thd_low_code``).
 - The 1% THD stretch is missed at several crossings, as it is at ss.
+
+Rerun after the loop changes
+----------------------------
+
+The detector's shunt, its smaller output capacitors and the 10 pF
+integrator came after the crossing runs above, which are from commit
+cab0dd2. Only the two missed cases were run again, with
+``signoff sim crossings/crossings.toml ring --corner ss_hot,ss --at code=0``
+on commit 77c451e (whole circuit with the trim logic, extracted sections):
+
+- ss_hot, code 0: 36.8 kHz, settle 203.6 us, THD 1.46 to 1.48%, amplitude
+  116.3 to 116.4 mV.
+- ss cold, code 0: 45.6 kHz, THD 5.89 to 5.93%, settle 174 us, amplitude
+  104.3 mV.
+
+Both stay listed in ``signoff/pending``. The other crossings were not run
+again on the changed loop.

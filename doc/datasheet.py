@@ -240,6 +240,8 @@ def netlist_of(spec, entries, sections_extracted):
     bench, figure = spec["figure"].split(".", 1)
     if figure == "area_um2":
         return "layout"
+    if bench == "search":
+        return "model"
     if bench == "model":
         if figure in MODEL_RING_FIGURES:
             return "ring at model code" if sections_extracted else "schematic"
@@ -289,9 +291,9 @@ def table_rows(specs, runs):
     return lines
 
 
-def rst_table(lines, runs):
+def rst_table(lines, runs, limit_heading="Specification's limit"):
     out = [".. list-table::", "   :header-rows: 1", "   :widths: 22 18 12 12 12 18 12", ""]
-    header = ["Row", "Specification's limit", "tt", "ss", "ff", "Netlist", "Status"]
+    header = ["Row", limit_heading, "tt", "ss", "ff", "Netlist", "Status"]
     rows = [header]
     for line in lines:
         status = line["status"]
@@ -320,7 +322,8 @@ def write_table(path, config, runs, vdba_config=None, vdba_run=None, plot_runs=N
     text += ["Rows of the specification:", ""]
     text += rst_table([line for line, spec in zip(lines, specs) if spec["source"] == limits_file], runs)
     text += ["", "Rows of the project's own, from its design review:", ""]
-    text += rst_table([line for line, spec in zip(lines, specs) if spec["source"] != limits_file], runs)
+    text += rst_table([line for line, spec in zip(lines, specs) if spec["source"] != limits_file], runs,
+                      "Limit")
 
     if vdba_run:
         vdba_specs = read_config(vdba_config)

@@ -141,10 +141,14 @@ The table is written by ``doc/plots.py`` from the runs named under it.
 Supply current
 --------------
 
-The supply current (row ``idd``) is the mean over the whole settled cycles
-of the ring bench, with the ring running at mid code and every block
-enabled, including the slicer driving a kit flip-flop. The specification
-bounds it at tt and 1.8 V only.
+The supply current is 54.8 uA at tt, 1.8 V and mid code (row ``idd``,
+|run_table|). It is the mean over the whole settled cycles of the ring
+bench, with every block enabled, the trim logic's kit buffers included, and
+the slicer driving a kit flip-flop. The specification bounds it at tt and
+1.8 V only. It follows the code, because every tail in the sections is a
+unit of the DAC's current: 31.6 uA at code 0 and 77.5 uA at code 127 at tt
+(|run_code|). At the codes that the trim search finds (39 to 49) it stays
+under the mid-code figure.
 
 Drawn section
 -------------
@@ -156,8 +160,9 @@ Drawn section
 
 The ring section is the drawn block. Its input pairs are interdigitated with
 dummies, its tail, loss and folding devices are placed in common centroid,
-and its MIM capacitors lie side by side. The area row gives the bounding box
-of one section. The four sections, the DAC, detector, OTA, loop filter,
+and its MIM capacitors lie side by side. One section covers 26,318 um2
+(320.6 x 82.1 um, bounding box, |run_vdba|), passes the kit's DRC decks in
+KLayout and Magic, and matches its schematic in LVS. The four sections, the DAC, detector, OTA, loop filter,
 slicer, kick and trim logic are not drawn yet, so the IP has no total area.
 
 Noise
@@ -205,12 +210,18 @@ What was not run
 - The crossing corners (ss hot, ff cold, ff hot at low supply, and the
   passives against the transistors) and the code extremes are run outside
   CI, with each block's shortest bench and the whole core, and are recorded
-  in the note Crossings. Two cases missed there are open: settle at ss,
-  85 C and code 0, and THD at ss, -40 C and code 0.
+  in the note Crossings. They ran on an earlier loop filter and detector,
+  and only the two cases missed there were run again on this circuit:
+  settle at ss, 85 C and code 0 (203.6 us), and THD at ss, -40 C and
+  code 0 (5.93%). Both stay open in ``signoff/pending``.
 - The full 33 ms trim search on transistors is a separate record (the
-  trim_full bench of ``records/records.toml``). In CI the search runs on
-  the real-number model, and the transistor ring is then run at the code
-  that it found.
+  trim_full bench of ``records/records.toml``, note Records outside CI).
+  In CI the search runs on the real-number model, and the transistor ring
+  is then run at the code that it found.
+- The ring rows run 0.76 ms from enable with a 100 ns maximum step, which
+  CI's time allows. Against development runs of 1 ms with a 50 ns step,
+  f moved by 0.03%, the amplitude by at most 0.4% and THD by about 0.01
+  percentage point.
 - The noise estimate was run at tt only. No phase noise or jitter of the
   ring was simulated.
 - Only the ring section is drawn and extracted. Every other block is

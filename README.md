@@ -64,98 +64,64 @@ so the DAC sees a kit gate's edges and the slicer drives a kit gate's input.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dunring.toml` on commit
-cab0dd2 (the whole-core runs and the block benches), except the rows marked
-vdba, which come from `signoff run signoff/vdba.toml` on the same commit, and
-the two ring benches marked ``*``, which were run again by `signoff sim` on
-commit 3c26470 after their decks were mended (`signoff sim signoff/dunring.toml ring_floor ring_ceiling --corner tt,ss,ff`). The ring rows run the whole core
-from enable at mid code (64) at each corner: tt (1.8 V, 27 C), ss (1.62 V,
--40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Rows with samples
-take ten fixed-seed mismatch samples at each corner.
+Every figure below comes from `signoff run` on `signoff/dunring.toml` and
+`signoff/vdba.toml`, as `.ci/run` ran them on a clean clone of commit
+53c2fa2, where both ended in SIGNOFF PASS. The datasheet
+(`doc/datasheet.rst`) holds the same figures for every row, with the
+netlist each one comes from and its plots. The ring rows run the whole
+circuit, `dunring`, with the trim logic in Icarus through d_cosim, TRIM low
+and CODE_IN at mid code (64), from enable for 0.76 ms at each corner: tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low
+R and C). Its four sections are the drawn section's extracted netlist
+(capacitance only), and every other block is simulated from its schematic.
+Rows with samples take ten fixed-seed mismatch samples at each corner.
+signoff's own report says "on the schematic" for the whole-circuit rows
+because most of their blocks are schematics.
 
-The ring deck has since moved from the core to the top level, `dunring`, so
-the trim logic now runs in Icarus beside the transistors. We ran it at tt
-and ss with `signoff sim signoff/dunring.toml ring --samples 0`, with TRIM
-low and a registered stand-in for the trim logic that passes CODE_IN to
-CODE. Both runs read back code 64 from the CODE pins at the end. The
-figures stay within the solver's step of the core's, which at tt come from
-the same command on commit 10bd50c and at ss from the table below:
+| Row | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|
+| Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 | ring |
+| Supply current (idd) | at most 65 uA, tt only | 54.8 uA | | | ring |
+| Frequency at mid code (f_mid) | 80 to 180 kHz | 114.9 kHz | 123.7 kHz | 111.9 kHz | ring |
+| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.78 deg | 0.95 deg | 0.67 deg | ring |
+| THD of each output (thd) | at most 2% | 0.83% | 1.20% | 0.68% | ring |
+| Amplitude (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.5 mV | ring |
+| Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 117 us | 70 us | ring |
+| Miller OTA phase margin (ota_pm) | at least 55 deg | 68.1 deg | 85.4 deg | 56.7 deg | schematic |
+| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 64.7 deg | 54.3 deg | 64.5 deg | model |
+| Frequency after the trim search (trim) | 98 to 102 kHz | 100.2 kHz | 100.1 kHz | 99.9 kHz | model |
+| Ring at the code found (code_transfer) | 95 to 105 kHz | 99.4 kHz | 98.5 kHz | 98.7 kHz | ring |
+| Model against ring, mid code and code found (model_agreement) | at most 3% | 0.75% | 1.62% | 1.27% | model and ring |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 61.7 deg | 62.2 deg | 60.5 deg | extracted section |
+| Trim logic testbench failures (logic_bench) | 0 | 0 | | | RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
+| Flow violations (route) | 0 | 0 | | | gates |
+| Slack, slow and fast Liberty, 5% derate (slack_slow, slack_fast) | at least 0 ns | 0.164 ns, 0.124 ns | | | gates |
+| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 115.5 kHz | 128.6 kHz | 111.2 kHz | extracted section |
+| Area of the drawn section (area) | reported | 26,318 um2 (320.6 x 82.1 um) | | | layout |
+| THD, stretch | at most 1% | 0.83% | 1.20%, missed | 0.68% | ring |
+| Phase spacing, stretch | at most 1 deg | 0.78 deg | 0.95 deg | 0.67 deg | ring |
 
-| Figure | tt, core | tt, top level | ss, core | ss, top level |
-|---|---|---|---|---|
-| f_mid | 114.96 kHz | 114.96 kHz | 123.7 kHz | 123.73 kHz |
-| Amplitude | 99.8 mV | 99.8 mV | 107.2 mV | 107.3 mV |
-| THD | 0.82% | 0.82% | 1.18% | 1.18% |
-| Settle | 73.4 us | 75.6 us | 139 us | 144.5 us |
+The trim search on the model finds codes 47, 39 and 49 at tt, ss and ff,
+and the ring on transistors runs within 1.5% of 100 kHz there. The
+project's own rows, from its design review, are in the datasheet. Among
+them, the amplitude of every output with mismatch (amplitude_mismatch)
+reaches 80.5 mV at ff in sample 5, THD with mismatch 1.57% at ss, and THD at
+the code found (thd_trimmed) 1.43% at ss. The drawn section passes the
+kit's DRC decks (KLayout and Magic's full rules) with no error and matches
+its schematic in LVS (97 devices, 12 ports). The four planted faults (two
+in circuits, one in the layout, one in the logic) are each caught.
 
-ff and the mismatch samples have not been run on the top level yet. Once
-any XSPICE instance is in the deck, ngspice resolves every kit gate's edge
-(the slicer's, the flip-flop's and the buffers') where the plain deck stepped
-over them at 50 ns, so a ring run at tt takes about 300 CPU seconds against
-176 s for the core alone (27,100 time points against 20,400, both runs side
-by side on one machine).
+The crossing corners and the code extremes are recorded in
+`doc/crossings.rst`. Two cases at code 0 are missed there and listed in
+`signoff/pending`: settle at ss, 85 C (203.6 us) and THD at ss, -40 C
+(5.93%).
 
-The four ring sections are simulated from the drawn section's extracted
-netlist (capacitance only), placed in the schematic ring level with its
-estimated wire loads. Every other block is simulated from its schematic.
-Rows of one section alone (vdba, and the section rows of the project) are
-extracted. signoff's own report says "on the schematic" for the whole-core
-rows because most of their blocks are schematics.
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 |
-| Supply current (idd) | at most 65 uA, tt only | 54.8 uA | | |
-| Frequency at mid code (f_mid), extracted sections | 80 to 180 kHz | 115.0 kHz | 123.7 kHz | 111.9 kHz |
-| Phase spacing error, 10 samples (phase_spacing), extracted sections | at most 3 deg | 0.78 deg | 0.94 deg | 0.67 deg |
-| THD of each output (thd) | at most 2% | 0.82% | 1.18% | 0.67% |
-| Amplitude (amplitude) | 80 to 120 mV | 99.8 mV | 107.2 mV | 89.1 mV |
-| Enable to 90% of amplitude (settle) | at most 200 us | 73 us | 139 us | 64 us |
-| Miller OTA phase margin (ota_pm) | at least 55 deg | 68.0 deg | 85.2 deg | 56.6 deg |
-| CMFB phase margin (cmfb_pm), extracted section | at least 45 deg | 61.7 deg | 62.2 deg | 60.5 deg |
-| Section -45 degree point at mid code (vdba f45), extracted | 80 to 180 kHz | 115.5 kHz | 128.6 kHz | 111.2 kHz |
-| Area of the drawn section (vdba) | reported | 26,318 um2 (320.6 x 82.1 um) | | |
-| THD, stretch | at most 1% | 0.82% | 1.18%, missed | 0.67% |
-| Phase spacing, stretch | at most 1 deg | 0.78 deg | 0.94 deg | 0.67 deg |
-
-The drawn section passes the kit's DRC decks (KLayout and Magic's full
-rules) with no error and matches its schematic in LVS (97 devices, 12
-ports). The model, trim and code transfer rows are not built yet and stand
-in `signoff/pending`, with the other parts of the specification still to
-come. The trim logic's rows are given in the next section.
-
-Rows of the project's own, from the same runs:
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Amplitude, 10 samples (amplitude_mismatch) | 80 to 120 mV | 91.9 to 104.0 mV | 101.2 to 110.6 mV | **77.0** to 94.6 mV, missed |
-| THD, 10 samples (thd_mismatch) | at most 2% | 0.67 to 0.94% | 1.09 to 1.53% | 0.49 to 0.79% |
-| Settle, 10 samples (settle_mismatch) | at most 200 us | 56 to 76 us | 113 to 155 us | 44 to 74 us |
-| Detector balance, 40 to 220 kHz (detector_balance) | 99 to 101 mV | 100.04 to 100.19 mV | 100.02 to 100.59 mV | 99.81 to 100.04 mV |
-| Detector shift with 20 mV of common mode (detector_cm) | at most 6% | 0.07% | 0.07% | 0.11% |
-| Floor ring gain, codes 0, 64, 127 (section_floor_gain), extracted | at most 0.9 | 0.71 | 0.66 | 0.81 |
-| Ceiling ring gain, codes 0, 64, 127 (section_ceiling_gain), extracted | at least 1.1 | 1.24 | 1.19 | 1.30 |
-| -135 degree mode at the ceiling (section_mode_135), extracted | below 1 | 0.70 | 0.65 | 0.78 |
-| One section's THD at the ceiling (section_thd), extracted | at most 0.3% | 0.11% | 0.13% | 0.10% |
-| Common-mode ring gain (cm_ring_gain), extracted | below 1 | 0.23 | 0.22 | 0.24 |
-| Outputs in order, VCTL at its ceiling (ring_ceiling_order) ``*`` | at most 3 deg | 0.005 deg | 0.006 deg | 0.005 deg |
-| Decay, VCTL at its floor (ring_floor_decay) ``*`` | at most 0.5 | 2.3e-7 | 6.2e-8 | 3.0e-4 |
-| Slicer against the ring (slice) | at most 1% | 0.014% | 0.003% | 0.003% |
-| OTA DC gain with its loads (ota_dc_gain) | at least 50 dB | 65.7 dB | 79.1 dB | 54.4 dB |
-| OTA as preset follower, margin (ota_preset_pm) | at least 55 deg | 67.8 deg | 80.5 deg | 60.9 deg |
-| Steering share on the upper clamp (clamp_reach) | at least 90% | 95.3% | 99.8% | 93.0% |
-| VCTL above VCM on the upper clamp (clamp_windup) | at most 400 mV | 265 mV | 366 mV | 268 mV |
-| VCTL above VCM at PRE fall (preset_vctl) | -250 to 400 mV | 138 mV | 302 mV | 62 mV |
-| VCTL above VCM 5 us later (preset_release) | -250 to 400 mV | 242 mV | 338 mV | 183 mV |
-| VCM error at PRE fall (preset_vcm) | within 20 mV | -1.1 mV | -0.6 mV | -0.4 mV |
-
-The floor, ceiling and -135 degree rows show the worst of the three codes.
-amplitude_mismatch is missed at ff, where the setpoint resistor already
-puts the nominal amplitude at 89 mV and the detector's mismatch spread is
-about 2.6% sigma; it stands in `signoff/pending` with its attempts. The
-crossing corners and the code extremes are recorded in `doc/crossings.rst`,
-where two cases are missed: settle at ss, 85 C and code 0 (204 us), and THD
-at ss, -40 C and code 0 (5.44%). Both are listed in `signoff/pending`.
+With the trim logic in the deck through d_cosim, ngspice resolves every
+kit gate's edge, and a ring run costs about 1.7 times the core's alone.
+The ring decks therefore run 0.76 ms with a 100 ns maximum step, and every
+simulation uses KLU. Against 1 ms runs with a 50 ns step, f moved by 0.03%,
+the amplitude by at most 0.4% and THD by about 0.01 percentage point.
 
 Every feedback loop that the benches can break is shown stable: the Miller
 OTA in unity feedback (`ota`) and as the preset follower (`ota_preset`),
@@ -329,10 +295,12 @@ trim search on the model and the ring at the code found are part of it. The
 
 ## Use
 
-Three commands do all the work on a machine that has the tools below:
+These commands do the work on a machine that has the tools below:
 
 ```
 make ring            # the whole circuit from enable at mid code, at tt (CORNER=ss, TEMP=-40, VDD=1.62 override)
+make model           # the model bench at one corner: block runs, the model's trim search, the ring at mid code and at the code found
+make trim            # the same bench into build/trim/, for its trim search and the ring at the code found
 make layout          # the drawn section into build/layout/vdba.gds and its picture into doc/vdba_layout.png
 make check           # measurement tests, the layout, signoff run on both configurations, then the pending list
 ```
