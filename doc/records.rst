@@ -14,7 +14,11 @@ d_cosim and the four sections extracted. It prints the time of DONE after
 EN, the code on the CODE pins at the end, and the ring frequency over 100
 sliced cycles after DONE.
 
-RESULT
+The record was started at tt with ``signoff sim records/records.toml
+trim_full --corner tt --samples 0`` on commit 9c7fac5, whose loop filter
+still had the 20 pF integrator and whose ring decks used a 50 ns step. It
+had not finished when this note was written, so no figure of it is given
+here.
 
 Noise estimate
 --------------
