@@ -350,3 +350,19 @@ Amplitude loop's slow tail
    series with the capacitor's far plate to keep its margin above 55
    degrees at ff (development runs of the ``ring``, ``ota_preset`` and
    ``preset`` benches and of the model bench's controller deck).
+
+Trim logic
+----------
+
+Power-grid pads against the edge pins
+   The first flow run put the power grid's met3 via pads 0.19 um from the
+   met3 pins on the die edge, and the flow's KLayout DRC found 8 m3.2
+   errors. A 4 um core margin in ``flow/config.mk`` clears them (``flow``
+   bench, 0 violations).
+
+The model's trim run never reached DONE
+   ``model/trim_run.sv`` held RST_N, EN and TRIM low from time zero. Icarus
+   saw no falling edge, so the asynchronous resets never acted, the logic
+   stayed unknown and no search ran. The inputs now start high and fall
+   after 1 ns. The transistor deck is not affected, because d_cosim hands
+   the logic its inputs as changes from x.
