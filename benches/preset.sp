@@ -1,50 +1,15 @@
 dunring preset: VCTL and VCM when PRE falls, whole core from enable at mid code
 .include ../cells/dunring_core.sp
 
-* SUPPLY
-vsupply vdd 0 {vdd}
+.include stimulus.sp
+.include iref_fixed.sp
+.include loads.sp
 
-* REFERENCE CURRENT, 1 uA behind 100 MOhm and 1 pF
-iref 0 iref 1u
-rref iref 0 100meg
-cref iref 0 1p
-
-* ENABLE AND CODE, real edges through 1 kOhm
 .param code=64
-ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
-ren en_src en 1k
-vcode6 code6_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/64) - 2*floor(code/128))})
-rcode6 code6_src code6 1k
-vcode5 code5_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/32) - 2*floor(code/64))})
-rcode5 code5_src code5 1k
-vcode4 code4_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/16) - 2*floor(code/32))})
-rcode4 code4_src code4 1k
-vcode3 code3_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/8) - 2*floor(code/16))})
-rcode3 code3_src code3 1k
-vcode2 code2_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/4) - 2*floor(code/8))})
-rcode2 code2_src code2 1k
-vcode1 code1_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/2) - 2*floor(code/4))})
-rcode1 code1_src code1 1k
-vcode0 code0_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/1) - 2*floor(code/2))})
-rcode0 code0_src code0 1k
 
 * DUT
 xcore vdd 0 iref en code6 code5 code4 code3 code2 code1 code0
 + out1p out1n out2p out2n out3p out3n out4p out4n slice dunring_core
-
-* PIN LOADS
-cl1p out1p 0 5p
-cl1n out1n 0 5p
-cl2p out2p 0 5p
-cl2n out2n 0 5p
-cl3p out3p 0 5p
-cl3n out3n 0 5p
-cl4p out4p 0 5p
-cl4n out4n 0 5p
-
-* SLICE INTO A KIT FLIP-FLOP, divide by two as a load
-xff slice ffd en 0 0 vdd vdd ffq sky130_fd_sc_hd__dfrtp_1
-xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

@@ -1,25 +1,11 @@
 dunring ring_floor: ring with VCTL held at its floor from enable must decay after the kick
 .include ../cells/ring.sp
 
-* SUPPLY
-vsupply vdd 0 {vdd}
+.include stimulus.sp
+.include iref_fixed.sp
+.include loads.sp
 
-* REFERENCE CURRENT, 1 uA behind 100 MOhm and 1 pF
-iref 0 iref 1u
-rref iref 0 100meg
-cref iref 0 1p
-
-* ENABLE AND CODE 64, real edges through 1 kOhm
-ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
-ren en_src en 1k
-vcode6 code6_src 0 pwl(0 0 1u 0 1.01u {vdd})
-rcode6 code6_src code6 1k
-rcode5 0 code5 1k
-rcode4 0 code4 1k
-rcode3 0 code3 1k
-rcode2 0 code2 1k
-rcode1 0 code1 1k
-rcode0 0 code0 1k
+.param code=64
 
 * FORCED CONTROL, VCM - 0.3 V
 vctl vctl_src 0 0.1
@@ -33,23 +19,11 @@ xring out1p out1n out2p out2n out3p out3n out4p out4n z1p vctl vcm
 xkick en z1p pre vdd 0 kick
 xslc out4p out4n slice islc vdd 0 slicer
 
-* LOADS: pins, detector and OTA bias stand-ins
-cl1p out1p 0 5p
-cl1n out1n 0 5p
-cl2p out2p 0 5p
-cl2n out2n 0 5p
-cl3p out3p 0 5p
-cl3n out3n 0 5p
-cl4p out4p 0 5p
-cl4n out4n 0 5p
+* DETECTOR AND OTA BIAS STAND-INS
 xdet out1p out1n out2p out2n out3p out3n out4p out4n vsetap vsetbp vsetbn vsetan idet vdet vrep vdd 0 peakdet
 rdet vdet 0 1meg
 rrep vrep 0 1meg
 riota iota vdd 1meg
-
-* SLICE INTO A KIT FLIP-FLOP, divide by two as a load
-xff slice ffd en 0 0 vdd vdd ffq sky130_fd_sc_hd__dfrtp_1
-xinv ffq 0 0 vdd vdd ffd sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

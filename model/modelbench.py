@@ -28,7 +28,6 @@ FIT_BAND_HZ = (10.0, 30e3)
 KICK_MV = 5.0                 # estimate: amplitude left by the kick, sets only the model's start-up
 SLICE_MIN_MV = 10.0           # slicer hysteresis as designed
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TARGET_KHZ = 100.0
 
 
 class BenchError(Exception):
