@@ -5,7 +5,7 @@ AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota ota_preset peakdet preset model
 
-.PHONY: $(BENCHES) deps test check pending clean layout crossings trim logic flow
+.PHONY: $(BENCHES) deps test check pending clean layout crossings crossings-mismatch trim logic flow
 
 # PYTHON PACKAGES
 deps:
@@ -62,6 +62,13 @@ crossings: deps $(TRIM_VVP)
 	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
 	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/ring
 	signoff sim $(CROSSINGS) ring --corner ss_hot,ff_cold --at code=0,127 --samples 0 --out build/crossings/codes
+
+# The ring with ten fixed-seed mismatch samples at the four crossings that move res_high_po
+# furthest, with the bench's fixed IREF (tracking=0) and with a bias generator's IREF (tracking=1).
+MISMATCH_CORNERS := ss_low_rc,ss_hot,ff_high_rc,ff_cold
+
+crossings-mismatch: deps $(TRIM_VVP)
+	signoff sim $(CROSSINGS) ring --corner $(MISMATCH_CORNERS) --at tracking=0,1 --samples 10 --out build/crossings/mismatch
 
 # TRIM LOGIC
 logic:

@@ -2,10 +2,11 @@ dunring preset: VCTL and VCM when PRE falls, whole core from enable at mid code
 .include ../cells/dunring_core.sp
 
 .include stimulus.sp
-.include iref_fixed.sp
+.include iref.sp
 .include loads.sp
 
 .param code=64
+.param tracking=0
 
 * DUT
 xcore vdd 0 iref en code6 code5 code4 code3 code2 code1 code0

@@ -2,10 +2,11 @@ dunring ring: whole circuit from enable at mid code, figures by benches/ringmeas
 .include ../cells/dunring.sp
 
 .include stimulus.sp
-.include iref_fixed.sp
+.include iref.sp
 .include loads.sp
 
 .param code=64
+.param tracking=0
 
 * RESET, CLOCK AND TRIM, real edges through 1 kOhm
 vrst rst_n_src 0 pwl(0 0 2u 0 2.01u {vdd})
@@ -37,6 +38,12 @@ let slice = v(slice)
 set wr_singlescale
 set wr_vecnames
 wrdata ring.dat en d1 d2 d3 d4 i(vsupply) slice
+
+* OUTPUT COMMON MODE, mean of all eight pins over the last 0.26 ms
+let pins_cm = (v(out1p) + v(out1n) + v(out2p) + v(out2n) + v(out3p) + v(out3n) + v(out4p) + v(out4n)) / 8
+meas tran cm_mean avg pins_cm from=0.5m to=0.76m
+let out_cm_mv = 1000*cm_mean
+echo "out_cm_mv = $&out_cm_mv"
 
 * CODE IN USE AT THE END
 let last = length(time) - 1

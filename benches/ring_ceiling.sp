@@ -2,10 +2,11 @@ dunring ring_ceiling: ring with VCTL held at its ceiling from enable, figures by
 .include ../cells/ring.sp
 
 .include stimulus.sp
-.include iref_fixed.sp
+.include iref.sp
 .include loads.sp
 
 .param code=64
+.param tracking=0
 
 * FORCED CONTROL, VCM + 0.3 V
 vctl vctl_src 0 0.7

@@ -2,10 +2,11 @@ dunring ring_floor: ring with VCTL held at its floor from enable must decay afte
 .include ../cells/ring.sp
 
 .include stimulus.sp
-.include iref_fixed.sp
+.include iref.sp
 .include loads.sp
 
 .param code=64
+.param tracking=0
 
 * FORCED CONTROL, VCM - 0.3 V
 vctl vctl_src 0 0.1
