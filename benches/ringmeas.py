@@ -150,7 +150,7 @@ def analyse(record, window=WINDOW_S):
     freq = cycles / (stop - start)
 
     # per output: frequency, amplitude, harmonics
-    figures = {"f_mid_khz": freq / 1e3, "amp_mv": [], "thd_pct": [], "freq_hz": []}
+    figures = {"f_mid_khz": freq / 1e3, "amp_mv": [], "thd_pct": [], "freq_hz": [], "harmonics": []}
     fundamentals = []
     whole = (time >= start) & (time <= stop)
     for signal in outputs:
@@ -160,6 +160,7 @@ def analyse(record, window=WINDOW_S):
         figures["amp_mv"].append(1e3 * (swing.max() - swing.min()) / 2.0)
         amplitudes = harmonics(time, signal, start, cycles, freq)
         fundamentals.append(amplitudes[0])
+        figures["harmonics"].append(amplitudes)
         figures["thd_pct"].append(thd_pct(amplitudes))
 
     # spacings: out1 after inverted out4, then each after the one before

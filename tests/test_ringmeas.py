@@ -79,6 +79,15 @@ def test_third_harmonic_reads_as_thd():
     assert figures["thd_pct"] == pytest.approx([1.5] * 4, rel=0.02)
 
 
+def test_harmonics_of_each_output_are_kept():
+    figures = ringmeas.analyse(four_phase(third=0.015))
+    assert len(figures["harmonics"]) == 4
+    for amplitudes in figures["harmonics"]:
+        assert abs(amplitudes[0]) == pytest.approx(0.1, rel=1e-3)
+        assert abs(amplitudes[2]) == pytest.approx(0.0015, rel=2e-2)
+        assert abs(amplitudes[1]) < 1e-5
+
+
 def test_settle_time_of_a_known_envelope():
     tau = 40e-6
     figures = ringmeas.analyse(four_phase(tau=tau))
