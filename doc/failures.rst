@@ -308,6 +308,24 @@ Flip-flop measure voided a mismatch run
    carries SLICE and ``benches/ringmeas.py`` compares its frequency with the
    ring's (``slice_error_pct``).
 
+Section bench missed the ring's frequency at low codes
+   At ss and code 0 the ring runs at 45.96 kHz, while the ``section``
+   bench put the -45 degree point at 50.70 kHz, 10.3% higher. That bench is
+   an AC analysis with VCTL at 0.4 V and ideal bias currents, and it cannot
+   see that the folded cascode runs out of current and clips z for part of
+   every cycle at low codes. A transient chain of three sections at the
+   ring's own VCTL (0.471 V), with DAC bias and a clean sine at the ring's
+   peak amplitude, still read 3.0% high. Levelled on the ring's
+   fundamental it read 2.0% high, because with 5% of third harmonic the
+   fundamental stands 4.5% above the peak (108.1 against 103.5 mV), and the
+   harmonics that the ring carries into each section deepen its clipping.
+   The ``section_loaded`` bench now drives the chain with the ring's own
+   section input (out4 crossed, harmonics 1 to 5), levelled on the
+   fundamental, and reads 46.20 kHz, 0.52% from the ring, with 4.9% of
+   third harmonic at the section's output against 5.2% in the ring
+   (``section_loaded`` at ss and code 0 on commit f063d42). A fourth section
+   as the load's own load moved the figure by 0.02 percentage points.
+
 Kit flip-flop misses clock edges at 50 ns time steps
    In the 1 ms ring transient (maximum step 50 ns) the divide-by-two
    flip-flop on SLICE skipped or doubled a toggle every few cycles, while
