@@ -36,16 +36,16 @@ trim: deps $(TRIM_VVP)
 
 # DRAWN SECTION
 # Magic exits cleanly on a script error, so the rule checks that a fresh GDS
-# was written.
+# and LEF were written.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/vdba.gds doc/vdba_layout.png
+layout: build/layout/vdba.gds build/layout/vdba.lef doc/vdba_layout.png
 
-build/layout/vdba.gds: layout/vdba.tcl cells/vdba.sp
+build/layout/vdba.gds build/layout/vdba.lef &: layout/vdba.tcl cells/vdba.sp
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f build/layout/vdba.gds build/layout/vdba.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vdba.tcl > build/layout/magic.log 2>&1
-	@test -f $@ || { grep -i error build/layout/magic.log; exit 1; }
+	@test -f build/layout/vdba.gds -a -f build/layout/vdba.lef || { grep -i error build/layout/magic.log; exit 1; }
 
 doc/vdba_layout.png: build/layout/vdba.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@

@@ -1,5 +1,6 @@
 set netlist cells/vdba.sp
 set gds build/layout/vdba.gds
+set lef build/layout/vdba.lef
 
 # PLACEMENT
 # Blocks run left to right along the channel. Rows are listed from the
@@ -11,20 +12,18 @@ set above {
     loss   {{ML1 ML2}}
     pairs  {{dummy:MA1 MA1 MB1 MA2 MB2 dummy:MB2}}
     cmfb   {{MQ1W MQ1R MQ2R MQ2W}}
-    isec   {{MTA1 MTB1 MS1 MTB2 MTA2}
-            {MLN1 MQ1A MTL MQ2A MLP1}
-            {MS2 MQ1B MS5 MQ2B MS3}
-            {MLP2 MQ2C MTR MQ1C MLN2}
-            {MTA3 MTB3 MS4 MTB4 MTA4}}
+    isec   {{MTA1 MTB1 MQ1A MLP1 MS1 MLN1 MQ2A MTB2 MTA2}
+            {MQ2B MS2 MLN2 MTL MS5 MTR MLP2 MS3 MQ1B}
+            {MTA3 MTB3 MQ1C MLP3 MS4 MLN3 MQ2C MTB4 MTA4}}
     caps   {{CBP CP CN CBN}}
 }
 set below {
     sinks  {{MWP4 MWN4 MWP1 MWN1 MWP5 MWN5}
             {MF7 MWN6 MWP2 MWN2 MWP6 MS6}
             {MWN7 MWP7 MWN3 MWP3 MWN8 MWP8}}
-    fold   {{MKP1 MKN1 MQE1 MQD1 MKN2 MKP2}
-            {MKN3 MKP3 MQD2 MQE2 MKP4 MKN4}
-            {MKP5 MKN5 MQE3 MQD3 MKN6 MKP6}}
+    fold   {{MQD1 MQE1 MKN1 MKP1 MKN2 MKP2 MKN3}
+            {MKN4 MKP3 MQE2 dummy:MKP4 MKP4 MQD2 MKP5}
+            {MKP6 MKN5 MKP7 MKN6 MQD3 MKN7 MQE3}}
     mirror {{MG1 MG2 MH1} {MHP MH2 MHN}}
     short  {{MCP MCN MFP MF6 MFN}}
     cross  {{MXP1 MXP2 MXN2 MXN1}}
@@ -362,4 +361,5 @@ load vdba
 select top cell
 file mkdir [file dirname $gds]
 gds write $gds
+lef write $lef
 quit -noprompt
