@@ -354,3 +354,213 @@ on commit 77c451e (whole circuit with the trim logic, extracted sections):
 
 Both stay listed in ``signoff/pending``. The other crossings were not run
 again on the changed loop.
+
+Rerun after the folded-cascode change
+-------------------------------------
+
+At low codes the folded cascode ran out of standing current, so z clipped
+and gave the 5.9% of third harmonic at ss and code 0 (see
+``doc/failures.rst``). The section now has three top-load units and seven
+folding sinks a side. The ring deck was run again on commit 36392a2 with
+``signoff sim crossings/crossings.toml ring --corner C --at code=N
+--samples 0`` (``signoff/dunring.toml`` for tt and ff), whole circuit with
+the trim logic, extracted sections. The figures before the change come
+from the same commands on commit 990719d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - f (kHz)
+     - Amplitude (mV)
+     - THD (%)
+     - THD before (%)
+     - Settle (us)
+     - Supply (uA)
+   * - tt, 64
+     - 115.3
+     - 99.8
+     - 0.73
+     - 0.83
+     - 77
+     - 56.6
+   * - ff, 64
+     - 112.8
+     - 88.6
+     - 0.60
+     - 0.68
+     - 35
+     - 59.7
+   * - ss, 0
+     - 47.6
+     - 108.7
+     - 1.50
+     - 5.93
+     - 196
+     - 31.3
+   * - ss, 16
+     - 71.2
+     - 107.8
+     - 1.25
+     - 1.98
+     - 137
+     - 37.3
+   * - ss, 32
+     - 91.2
+     - 107.9
+     - 1.14
+     - 1.54
+     - 129
+     - 43.2
+   * - ss, 64
+     - 124.2
+     - 107.8
+     - 1.00
+     - 1.20
+     - 106
+     - 54.8
+   * - ss, 96
+     - 151.0
+     - 108.3
+     - 0.90
+     - 1.03
+     - 113
+     - 65.9
+   * - ss, 127
+     - 166.6
+     - 107.8
+     - 0.84
+     - 0.94
+     - 73
+     - 73.1
+   * - ss_hot, 0
+     - 37.2
+     - 129.0, not settled
+     - 1.20
+     - 1.48
+     - none
+     - 31.9
+   * - ss_hot, 16
+     - 54.9
+     - 116.9
+     - 0.80
+     -
+     - 164
+     - 38.0
+   * - ss_hot, 32
+     - 70.0
+     - 116.6
+     - 0.68
+     -
+     - 133
+     - 44.1
+   * - ss_hot, 64
+     - 95.3
+     - 116.6
+     - 0.56
+     -
+     - 117
+     - 56.2
+   * - ss_hot, 96
+     - 116.7
+     - 116.7
+     - 0.48
+     -
+     - 116
+     - 68.3
+   * - ss_hot, 127
+     - 135.2
+     - 117.2
+     - 0.42
+     -
+     - 128
+     - 80.0
+   * - ff_cold, 0
+     - 59.2
+     - 82.9
+     - 1.33
+     -
+     - 144
+     - 32.2
+   * - ff_cold, 16
+     - 86.3
+     - 82.8
+     - 1.24
+     -
+     - 56
+     - 38.4
+   * - ff_cold, 32
+     - 109.1
+     - 82.8
+     - 1.19
+     -
+     - 44
+     - 44.6
+   * - ff_cold, 64
+     - 147.5
+     - 82.9
+     - 1.10
+     -
+     - 40
+     - 56.8
+   * - ff_cold, 96
+     - 180.2
+     - 83.0
+     - 1.00
+     -
+     - 35
+     - 69.1
+   * - ff_cold, 127
+     - 208.7
+     - 83.2
+     - 0.92
+     -
+     - 34
+     - 80.9
+
+THD is within 2% at every code of the three crossings and within 1% at
+tt, ss and ff at mid code, where ss reads 0.99 to 1.00% over the four
+outputs. The supply current at tt rises by 1.7 uA.
+
+At code 0 the 0.76 ms record is not settled. A scratch copy of the deck
+run to 1.4 ms on the same commit gives the figures below, measured over
+the last 0.3 ms like the ring bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code 0
+     - f (kHz)
+     - Amplitude (mV)
+     - THD (%)
+     - Settle (us)
+   * - ss
+     - 47.6
+     - 106.8
+     - 1.47
+     - 196
+   * - ss_hot
+     - 37.2
+     - 115.5
+     - 0.99
+     - 361
+   * - ff_cold
+     - 59.2
+     - 82.7
+     - 1.33
+     - 144
+
+Settle at ss_hot and code 0 is worse than before (361 us against
+203.6 us), and in the 0.76 ms record the amplitude is still falling
+from an overshoot of 144 mV. Probes of the first 150 us (a scratch copy
+of the deck on commits 990719d and 36392a2) show why. The ring is not
+started by the kick but by the sections' own imbalance as their bias
+comes up, while PRE holds VCTL at its preset level. The kick fires when
+PRE falls, 48 us after enable at this corner, into a ring that is
+already running, and it can land against it. Before the change the
+power-up seed had grown to about 25 mV when PRE fell, and after it to
+about 10 mV, so the ring reaches its amplitude later and VCTL winds up
+further. Changes of the loss pair and of the cross-coupled stack that
+raise the ceiling ring gain above its old value at this corner did not
+restore the seed (304 and 317 us in the 0.76 ms record). The case stays
+listed in ``signoff/pending``.

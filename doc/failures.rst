@@ -266,6 +266,33 @@ OTA has a second operating point
    the core it would need PIN about 0.2 V above VREP, which no run has
    shown, and it is not guarded by a row.
 
+Third harmonic at low codes from the folded cascode
+   At ss, -40 C and code 0 the ring gave 5.93% THD, almost all third
+   harmonic, while one section alone stayed under 0.8%. The signal pairs
+   and the loss pair swing about 1.7 ISEC units of current into each
+   folding node, and the cascode stood on about 1.5 units (two top-load
+   units less the half unit that the -gm steering draws from z). It turned
+   off for part of every cycle and z clipped. At low codes and -40 C the
+   pairs run in weak inversion, where their signal current per unit of
+   bias is largest. A third top-load unit and a seventh folding sink a
+   side (7:3 to the CMFB diode) leave the cascode 2.5 units, and the ring
+   at ss gives 1.50% at code 0 and 1.00% at mid code (``ring`` bench at
+   ``--at code=0,64``, extracted sections, commit 36392a2). A fourth unit
+   a side took code 0 only to 1.44% on the schematic, and a narrower loss
+   pair or a shorter cross-coupled stack raised it to 1.61%, so neither is
+   used.
+
+Slower start at ss, 85 C and code 0 after the cascode change
+   With the extra cascode current the whole circuit at ``ss_hot`` and
+   code 0 settled in 361 us (1.4 ms scratch record) against 203.6 us
+   before, and the ring bench's 0.76 ms record ended on the overshoot.
+   The ring starts from the sections' imbalance as their bias comes up
+   under PRE, not from the kick, which fires 48 us after enable into a
+   running ring. The seed at PRE fall dropped from about 25 to 10 mV.
+   Raising the ceiling ring gain above its old value did not help, so
+   the fix belongs to the start-up sequence. It is listed in
+   ``signoff/pending`` (``crossing_settle_code0``).
+
 Layout
 ------
 

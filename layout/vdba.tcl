@@ -5,7 +5,9 @@ set lef build/layout/vdba.lef
 # PLACEMENT
 # Blocks run left to right along the channel. Rows are listed from the
 # channel outward, devices left to right. dummy:NAME is a copy of NAME with
-# every terminal on its well.
+# every terminal on its well. Each group of several units in the isec and
+# fold arrays has its centroid on the array's centre, which for groups of
+# three units takes three rows. The fold array's centre is a dummy.
 set above {
     ifix   {{MF1 MF2 MF5 MF3 MF4}}
     steer  {{MR1 MR2}}
