@@ -293,6 +293,16 @@ Slower start at ss, 85 C and code 0 after the cascode change
    the fix belongs to the start-up sequence. It is listed in
    ``signoff/pending`` (``crossing_settle_code0``).
 
+Phase spacing stretch missed at ss after the cascode change
+   Each current unit that lands on z adds its mismatch to the section's
+   output offset, and the change adds a top-load unit and a folding sink
+   to each side. With ten fixed-seed samples at ss the worst phase spacing
+   error rose to 1.035 deg in sample 5, against the 1 deg stretch and
+   0.95 deg before, while the 3 deg row holds (``signoff sim
+   signoff/dunring.toml ring --corner ss --samples 10`` on commit
+   36392a2). THD with mismatch at ss fell to 1.32% in the same run. Not
+   mended yet.
+
 Layout
 ------
 
