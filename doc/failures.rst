@@ -366,3 +366,65 @@ The model's trim run never reached DONE
    stayed unknown and no search ran. The inputs now start high and fall
    after 1 ns. The transistor deck is not affected, because d_cosim hands
    the logic its inputs as changes from x.
+
+Margins
+-------
+
+Figures in this part come from ``signoff sim`` development runs on the
+schematic of the detector and OTA, with the drawn section extracted in the
+ring runs, and ten fixed-seed samples where a spread is given.
+
+Detector tails read as amplitude
+   Each pair's tail current sets its load common mode, and the squarer reads
+   a common-mode step as amplitude. With plain stacked tails, tail mismatch
+   alone spread the balance by 2.1 mV sigma at ff (``peakdet`` bench with
+   mismatch left only on the tails). Every tail and the IDET diode now sit
+   on a res_high_po source resistor that drops about 0.15 V, and that share
+   is 0.3 to 0.5 mV.
+
+OTA offset read as amplitude
+   The loop settles where VDET less VREP equals the OTA's offset, and the
+   detector gives only 0.74 mV of it per mV of amplitude at ff. The lvt pair
+   and the lvt mirror gave 1.5 mV sigma, about evenly split. A pfet_01v8
+   pair at VREP's 0.435 V leaves its tail 35 mV at ss, and an nfet_01v8
+   mirror under the lvt pair pushes the pair into triode at ff, so both stay
+   lvt. A 288 um2 pair and 36 um2 mirror devices give 1.0 mV. A 512 um2 pair
+   needed a slower OTA, and the preset follower fell to about 52 degrees at ff.
+   The Miller capacitor is now 4.5 pF.
+
+Larger squarer moved the balance at 220 kHz
+   Four times the squarer area took the detector's spread at ff from 3.5 to
+   2.2 mV, but the squarer's gates put a pole on the pair loads, and the
+   balance at 220 kHz read 103.1 mV at tt and 104.6 mV at ss. The pairs now
+   run 1.7 times the tail current into loads scaled to match, with lvt
+   devices widened in step so their inversion level holds, and the squarer
+   has 27 um2 devices.
+
+Composite replica devices
+   Building only the replica pairs and the replica half of the squarer from
+   two by two stacks of the ring side's unit devices would have quartered
+   their area without loading the ring. The balance moved to 107 mV at tt
+   and 118 mV at ff, because a stack of two kit devices does not act as one
+   device of twice the length. Replica and ring sides keep single devices.
+
+Amplitude spread with mismatch at ff
+   The CI run of 53c2fa2 reached 80.5 mV at ff in sample 5 of
+   ``amplitude_mismatch``. Three designs were run on the ring bench at ff
+   with ten samples. Degenerated detector tails with the larger OTA gave
+   83.8 to 92.8 mV (2.8% sigma of the sample means). Adding 1.7 times the
+   pair current and a 2.25 times squarer gave 84.4 to 91.4 mV (2.1%). The
+   same squarer area at W/L near 1, deeper in weak inversion, with half that
+   pair degeneration gave 85.0 to 91.2 mV (1.8%), and that design is kept.
+   It gives 105.4 to 109.3 mV at ss (0.9%). The detector alone still
+   spreads its balance by 2.3 mV sigma at ff in the ``peakdet`` bench,
+   mostly from the squarer's own mismatch, and the OTA's 1.0 mV of offset
+   counts as about 1.1 mV of amplitude at ff. The aim of about 1% sigma is
+   not reached, so ``amplitude_mismatch`` stays at 80 to 120 mV.
+
+THD rose with the larger detector pairs
+   With the wider, higher-current detector pairs on the w nodes, THD at mid
+   code rose from 0.68 to 0.81% at ff and from 1.20 to 1.40% at ss, and the
+   worst ss mismatch sample from 1.57 to 1.67%. Both stay inside the 2%
+   row. The cause was not separated. The pairs' signal-dependent gate
+   capacitance on the w nodes and a larger VDET ripple through the PI's
+   proportional path are both candidates.
