@@ -15,37 +15,37 @@ XRB2 VDD hsq VSS sky130_fd_pr__res_high_po w=0.35 l=256 $ 250 kOhm
 XM3 td1 IDET htd1 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail, short enough for the IDET line to settle in a few us
 XRTd1 VDD htd1 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM4 sd1 IDET td1 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR1 sd1 sd1p VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ degeneration, 13 kOhm a side, low for gain ahead of the squarer
-XR2 sd1 sd1n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM5 d1p W1P sd1p sd1p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ lvt for headroom at ss, 208 um2 for offset
-XM6 d1n W1N sd1n sd1n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR1 sd1 sd1p VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kOhm a side keeps both devices on, so their gate charge loads w linearly
+XR2 sd1 sd1n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM5 d1p W1P sd1p sd1p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom at ss, 128 um2, no wider because their gate charge on w adds to the ring's THD
+XM6 d1n W1N sd1n sd1n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR3 d1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510 $ load, 0.5 MOhm, low for the pole with the squarer's gates
 XR4 d1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XM7 td2 IDET htd2 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRTd2 VDD htd2 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM8 sd2 IDET td2 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR5 sd2 sd2p VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XR6 sd2 sd2n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM9 d2p W2P sd2p sd2p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XM10 d2n W2N sd2n sd2n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR5 sd2 sd2p VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XR6 sd2 sd2n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM9 d2p W2P sd2p sd2p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM10 d2n W2N sd2n sd2n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR7 d2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XR8 d2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XM11 td3 IDET htd3 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRTd3 VDD htd3 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM12 sd3 IDET td3 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR9 sd3 sd3p VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XR10 sd3 sd3n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM13 d3p W3P sd3p sd3p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XM14 d3n W3N sd3n sd3n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR9 sd3 sd3p VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XR10 sd3 sd3n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM13 d3p W3P sd3p sd3p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM14 d3n W3N sd3n sd3n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR11 d3p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XR12 d3n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XM15 td4 IDET htd4 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRTd4 VDD htd4 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM16 sd4 IDET td4 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR13 sd4 sd4p VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XR14 sd4 sd4n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM17 d4p W4P sd4p sd4p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XM18 d4n W4N sd4n sd4n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR13 sd4 sd4p VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XR14 sd4 sd4n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM17 d4p W4P sd4p sd4p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM18 d4n W4N sd4n sd4n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR15 d4p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XR16 d4n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 
@@ -56,37 +56,37 @@ XR16 d4n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XM19 tr1 IDET htr1 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRTr1 VDD htr1 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM20 sr1 IDET tr1 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR17 sr1 sr1p VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XR18 sr1 sr1n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM21 r1p VSETAP sr1p sr1p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XM22 r1n VSETAN sr1n sr1n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR17 sr1 sr1p VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XR18 sr1 sr1n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM21 r1p VSETAP sr1p sr1p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM22 r1n VSETAN sr1n sr1n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR19 r1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XR20 r1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XM23 tr2 IDET htr2 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRTr2 VDD htr2 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM24 sr2 IDET tr2 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR21 sr2 sr2p VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XR22 sr2 sr2n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM25 r2p VSETAP sr2p sr2p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XM26 r2n VSETAN sr2n sr2n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR21 sr2 sr2p VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XR22 sr2 sr2n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM25 r2p VSETAP sr2p sr2p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM26 r2n VSETAN sr2n sr2n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR23 r2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XR24 r2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XM27 tr3 IDET htr3 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRTr3 VDD htr3 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM28 sr3 IDET tr3 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR25 sr3 sr3p VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XR26 sr3 sr3n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM29 r3p VSETBP sr3p sr3p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XM30 r3n VSETBN sr3n sr3n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR25 sr3 sr3p VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XR26 sr3 sr3n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM29 r3p VSETBP sr3p sr3p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM30 r3n VSETBN sr3n sr3n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR27 r3p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XR28 r3n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XM31 tr4 IDET htr4 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRTr4 VDD htr4 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XM32 sr4 IDET tr4 VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR29 sr4 sr4p VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XR30 sr4 sr4n VSS sky130_fd_pr__res_high_po w=0.35 l=12
-XM33 r4p VSETBP sr4p sr4p sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XM34 r4n VSETBN sr4n sr4n sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XR29 sr4 sr4p VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XR30 sr4 sr4n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XM33 r4p VSETBP sr4p sr4p sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM34 r4n VSETBN sr4n sr4n sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR31 r4p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 XR32 r4n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=510
 
