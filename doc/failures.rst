@@ -291,7 +291,7 @@ Slower start at ss, 85 C and code 0 after the cascode change
    running ring. The seed at PRE fall dropped from about 25 to 10 mV.
    Raising the ceiling ring gain above its old value did not help, so
    the fix belongs to the start-up sequence. It is listed in
-   ``signoff/pending`` (``crossing_settle_code0``).
+   ``signoff/pending`` (``crossings:spec:settle``).
 
 Phase spacing stretch missed at ss after the cascode change
    Each current unit that lands on z adds its mismatch to the section's
@@ -468,18 +468,24 @@ Amplitude spread with mismatch at ff
    with ten samples. Degenerated detector tails with the larger OTA gave
    83.8 to 92.8 mV (2.8% sigma of the sample means). Adding 1.7 times the
    pair current and a 2.25 times squarer gave 84.4 to 91.4 mV (2.1%). The
-   same squarer area at W/L near 1, deeper in weak inversion, with half that
-   pair degeneration gave 85.0 to 91.2 mV (1.8%), and that design is kept.
-   It gives 105.4 to 109.3 mV at ss (0.9%). The detector alone still
-   spreads its balance by 2.3 mV sigma at ff in the ``peakdet`` bench,
-   mostly from the squarer's own mismatch, and the OTA's 1.0 mV of offset
-   counts as about 1.1 mV of amplitude at ff. The aim of about 1% sigma is
-   not reached, so ``amplitude_mismatch`` stays at 80 to 120 mV.
+   same squarer area at W/L near 1, deeper in weak inversion, with pairs of
+   208 um2 and 13 kOhm of degeneration gave 85.0 to 91.2 mV (1.8%), but it
+   raised THD (next entry). The design kept has that squarer, the
+   degenerated tails and the larger OTA, with the pairs back at 128 um2 and
+   40 kOhm a side. It gives 85.4 to 92.6 mV at ff (development run of the
+   ``ring`` bench at ff with ten samples on 871baa9 with the kept detector).
+   With the 208 um2 pairs the detector alone spread its balance by 2.3 mV
+   sigma at ff, mostly from the squarer's own mismatch. The kept detector
+   was not measured alone. The aim of about 1% sigma is not reached.
 
 THD rose with the larger detector pairs
-   With the wider, higher-current detector pairs on the w nodes, THD at mid
-   code rose from 0.68 to 0.81% at ff and from 1.20 to 1.40% at ss, and the
-   worst ss mismatch sample from 1.57 to 1.67%. Both stay inside the 2%
-   row. The cause was not separated. The pairs' signal-dependent gate
-   capacitance on the w nodes and a larger VDET ripple through the PI's
-   proportional path are both candidates.
+   With the 208 um2 detector pairs at 13 kOhm of degeneration on the w
+   nodes, THD at mid code rose from 0.68 to 0.81% at ff and from 1.20 to
+   1.40% at ss on the section before the cascode change, and from 1.00 to
+   1.17% at ss with it. Single changes on that design, each one ring run at ss
+   (``ring`` bench, development runs on 871baa9), separate the cause. The
+   previous OTA left 1.17%, pairs of 128 um2 gave 1.05%, 40 kOhm of
+   degeneration gave 1.07%, and both together gave 1.00%, as without the
+   detector change. A lightly degenerated pair nearly switches at 100 mV,
+   so its gate charge on w is strongly nonlinear, and the followers pass
+   that current on. The pairs are back at 128 um2 and 40 kOhm.
