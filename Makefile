@@ -3,7 +3,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-BENCHES := ring ring_ceiling ring_floor section section_thd cmfb ota ota_preset peakdet preset model
+BENCHES := ring ring_ceiling ring_floor section section_thd section_loaded cmfb ota ota_preset peakdet preset model
 
 .PHONY: $(BENCHES) deps test check pending clean layout crossings crossings-mismatch trim logic flow
 

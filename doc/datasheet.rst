@@ -54,7 +54,7 @@ Ports
      - frequency search finished
    * - OUT1P..OUT4N
      - out
-     - four differential sines 45 degrees apart, common mode 0.40 V
+     - four differential sines 45 degrees apart, common mode near 0.40 V (see Output common mode)
    * - SLICE
      - out
      - comparator output from out4, one rising edge per cycle
@@ -73,7 +73,7 @@ Operating conditions
    * - Temperature
      - -40 C to 85 C
    * - IREF
-     - 1 uA (the testbenches feed it through 100 MOhm and 1 pF)
+     - 1 uA (see Reference current)
    * - CLK32K
      - 32.768 kHz
    * - Load on each output pin
@@ -83,6 +83,106 @@ We sign off at three corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, poly
 resistors and MIM capacitors high) and ff (1.98 V, 85 C, resistors and
 capacitors low).
 
+Reference current
+-----------------
+
+The amplitude is IREF times R_set, a string of res_high_po units in the
+DAC, so the IP can be fed in two ways:
+
+- A fixed 1 uA, as the testbenches feed it through 100 MOhm and 1 pF. The
+  amplitude then follows res_high_po, which moves about 18% at the
+  crossings of the specification's ranges. The frequency follows only the
+  transistors and the MIM capacitors.
+- A current made on chip as a voltage over a res_high_po, as most bias
+  generators make it. R_set then cancels, and the amplitude holds near
+  100 mV everywhere, while the mid-code frequency spreads wider, because
+  the section currents now follow the resistor too. The trim covers that
+  spread. The testbenches model this use as 0.25 V over a res_high_po of
+  the setpoint string's width, copied into the pin (``.param
+  tracking=1``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Fixed: amplitude (mV)
+     - Fixed: f at mid code (kHz)
+     - Fixed: output common mode (V)
+     - Generator: amplitude (mV)
+     - Generator: f at mid code (kHz)
+     - Generator: output common mode (V)
+   * - ``tt``
+     - 99.8
+     - 115.3
+     - 0.40
+     - 97.5
+     - 113.5
+     - 0.39
+   * - ``ss``
+     - 107.8
+     - 124.2
+     - 0.42
+     - 95.9
+     - 114.8
+     - 0.37
+   * - ``ff``
+     - 88.4
+     - 112.8
+     - 0.36
+     - 97.8
+     - 120.8
+     - 0.40
+   * - ``ss_low_rc``
+     - 80.6
+     - 156.3
+     - 0.31
+     - 94.8
+     - 173.6
+     - 0.37
+   * - ``ss_hot``
+     - not finished
+     -
+     -
+     - 99.4
+     - 84.2
+     - 0.37
+   * - ``ff_high_rc``
+     - 118.9
+     - 90.3
+     - 0.48
+     - 99.2
+     - 79.4
+     - 0.40
+   * - ``ff_cold``
+     - 83.0
+     - 147.5
+     - 0.34
+     - 97.3
+     - 164.0
+     - 0.40
+
+The corners' figures come from the sign-off run of the ring bench
+(|run_table|), and the crossings' from ``make crossings-mismatch`` on
+commit 90b09bc (nominal runs, recorded in the note Crossings). Every figure
+is from the whole circuit with extracted sections and every other block on
+its schematic. At ``ss_hot`` with the fixed IREF the run did not finish
+within signoff's time limit for a run. With the generator's IREF the
+mid-code frequency reaches 79.4 kHz at ``ff_high_rc``, below the 80 kHz
+that the specification asks of the fixed IREF at its corners, and the trim
+search takes it to 100 kHz as at any other code.
+
+Output common mode
+------------------
+
+The outputs sit at the w nodes' common mode, which the CMFB holds at VCM,
+and VCM is IREF times a string of narrow res_high_po units. It is 0.36 to
+0.42 V at the sign-off corners with the fixed IREF, and 0.31 V (``ss_low_rc``)
+to 0.48 V (``ff_high_rc``) at the crossings. With a bias generator's IREF
+it stays within 0.37 to 0.40 V. The ring bench prints it as ``out_cm_mv``,
+the mean of the eight pins over the last 0.26 ms. A load on the pins must
+accept that range.
+
 Use
 ---
 
@@ -90,6 +190,12 @@ Apply the supply, IREF and CLK32K, and release RST_N. With TRIM low the DAC
 takes CODE_IN. When EN rises the kick presets the amplitude loop and gives
 the ring a short current pulse, and the amplitude reaches 90% of its final
 value within 200 us. EN low removes all bias.
+
+EN must rise after the supply is inside its range. The preset and kick act
+once, while the supply is still rising if EN is tied high. On a 1 ms supply
+ramp with EN tied high at ss and 85 C, PRE fell at 1.33 V and the ring
+overshot to 151 mV before the loop pulled it back (review run on commit
+990719d, not repeated on this circuit).
 
 With EN and TRIM both high the trim logic searches for the code itself. It
 waits 16 reference cycles for the amplitude to settle, then tries each DAC
@@ -141,13 +247,13 @@ The table is written by ``doc/plots.py`` from the runs named under it.
 Supply current
 --------------
 
-The supply current is 54.8 uA at tt, 1.8 V and mid code (row ``idd``,
+The supply current is 59.0 uA at tt, 1.8 V and mid code (row ``idd``,
 |run_table|). It is the mean over the whole settled cycles of the ring
 bench, with every block enabled, the trim logic's kit buffers included, and
 the slicer driving a kit flip-flop. The specification bounds it at tt and
 1.8 V only. It follows the code, because every tail in the sections is a
-unit of the DAC's current: 31.6 uA at code 0 and 77.5 uA at code 127 at tt
-(|run_code|). At the codes that the trim search finds (39 to 49) it stays
+unit of the DAC's current: 34.3 uA at code 0 and 82.7 uA at code 127 at tt
+(|run_code|). At the codes that the trim search finds (39 to 48) it stays
 under the mid-code figure.
 
 Drawn section
@@ -156,13 +262,14 @@ Drawn section
 .. figure:: vdba_layout.png
 
    The drawn vdba section, written by ``layout/snapshot.py`` (``make
-   layout``) from the layout script of commit 4b08c87, unchanged since.
+   layout``) from the layout script of commit 3dc9483, unchanged since.
 
 The ring section is the drawn block. Its input pairs are interdigitated with
 dummies, its tail, loss and folding devices are placed in common centroid,
-and its MIM capacitors lie side by side. One section covers 26,318 um2
-(320.6 x 82.1 um, bounding box, |run_vdba|), passes the kit's DRC decks in
-KLayout and Magic, and matches its schematic in LVS. The four sections, the DAC, detector, OTA, loop filter,
+and its MIM capacitors lie side by side. One section covers 29,414 um2
+(358.3 x 82.1 um, bounding box, |run_vdba|), passes the kit's DRC decks in
+KLayout and Magic, matches its schematic in LVS, and has a LEF view
+(``build/layout/vdba.lef``, written by ``make layout``) that signoff checks. The four sections, the DAC, detector, OTA, loop filter,
 slicer, kick and trim logic are not drawn yet, so the IP has no total area.
 
 Noise
@@ -188,15 +295,15 @@ has no resistor.
    * - Figure at tt, output w+ - w-
      - Estimate
    * - Noise density at 100 kHz
-     - 256 nV/sqrt(Hz)
+     - 275 nV/sqrt(Hz)
    * - Integrated from 90 kHz to 110 kHz
-     - 36.1 uV rms
+     - 38.9 uV rms
    * - Noise density at 100 kHz referred to the input
-     - 293 nV/sqrt(Hz)
+     - 316 nV/sqrt(Hz)
 
-Against 100 mV peak (70.7 mV rms) the band noise of one section is 66 dB
+Against 100 mV peak (70.7 mV rms) the band noise of one section is 65 dB
 down. These figures come from ``signoff sim records/records.toml noise
---corner tt --samples 0`` on commit 1a8703b.
+--corner tt --samples 0`` on commit 90b09bc.
 
 .. figure:: datasheet_noise.png
 
@@ -210,10 +317,12 @@ What was not run
 - The crossing corners (ss hot, ff cold, ff hot at low supply, and the
   passives against the transistors) and the code extremes are run outside
   CI, with each block's shortest bench and the whole core, and are recorded
-  in the note Crossings. They ran on an earlier loop filter and detector,
-  and only the two cases missed there were run again on this circuit:
-  settle at ss, 85 C and code 0 (203.6 us), and THD at ss, -40 C and
-  code 0 (5.93%). Both stay open in ``signoff/pending``.
+  in the note Crossings. The block benches there ran on an earlier
+  detector and OTA. The ring's code sweeps at ss, ss hot and ff cold ran on
+  the current section with the earlier detector and OTA, and the mismatch
+  runs at four crossings ran on this circuit, in part (see Crossings).
+  Settle at ss, 85 C and code 0 is missed there and stays open in
+  ``signoff/pending``.
 - The full 33 ms trim search on transistors is a separate record (the
   trim_full bench of ``records/records.toml``, note Records outside CI).
   In CI the search runs on the real-number model, and the transistor ring
@@ -224,6 +333,8 @@ What was not run
   percentage point.
 - The noise estimate was run at tt only. No phase noise or jitter of the
   ring was simulated.
+- The supply ramp with EN tied high and short EN pulses were run once, on
+  commit 990719d, and not repeated on this circuit.
 - Only the ring section is drawn and extracted. Every other block is
   simulated from its schematic with estimated wire loads.
 - The trim logic runs as RTL in Icarus beside the transistors. Its gate

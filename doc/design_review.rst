@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the kit's
 model files, and a second reading of the plan and the specification added
 three cases. A review of the first landed circuit, run at eight corners,
-added cases A to H. Each finding below has the failing case as it was shown,
+added cases A to H, and a review of the built specification with mismatch
+samples at the crossings added cases I to K. Each finding below has the failing case as it was shown,
 its severity, what we changed, and the bench or run that covers it now.
 Figures in the plan review tables come from ``signoff run
 signoff/dunring.toml`` on commit 85b1a83, at tt on the schematic, unless a
@@ -266,3 +267,63 @@ section.
      - 0.13 pF MIM capacitors from each z node to the CMFB sink gates. The
        common-mode ring gain is about 0.25 in place of 0.8.
      - Row ``cm_ring_gain`` and ``ring_floor_decay`` at tt, ss and ff.
+
+Review of the built specification
+---------------------------------
+
+The specification, built and signed off at tt, ss and ff on commit
+990719d, was run again at the crossings with mismatch samples and its
+netlists were read again. Figures for the fixes come from the sign-off run
+named in the README (``signoff run`` on a clean clone of commit 90b09bc), from ``doc/crossings.rst`` or from the development run
+that a line names. The section is simulated from its extracted layout and
+every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - I
+     - With ten mismatch samples the amplitude reached 74.6 mV at ss with
+       R and C low, 121.2 mV at ss, 85 C with R and C high, and 80.5 mV at
+       ff in CI. IREF times R_set moves about 18% at those crossings, and
+       the detector, OTA offset and ring offsets added about 3.3% sigma.
+     - risks amplitude
+     - Degenerated detector tails, a squarer of W/L near 1 and 27 um2
+       devices, and a larger OTA input pair and mirror. With ten samples
+       the amplitude is 95.6 to 104.3 mV at tt, 104.1 to 111.8 mV at ss and
+       81.9 to 94.7 mV at ff, so the 85 mV aim is missed at ff and listed in
+       ``signoff/pending``. A bias generator's IREF, a voltage over a res_high_po, cancels
+       R_set (bench option ``tracking=1``).
+     - Rows ``amplitude_mismatch`` (85 to 115 mV, ten samples) and
+       ``amplitude_tracking`` (90 to 110 mV) at tt, ss and ff;
+       ``make crossings-mismatch`` at four crossings with both IREF uses,
+       recorded in ``doc/crossings.rst``.
+   * - J
+     - THD rose as the code fell, to 5.9% at ss and code 0, while one
+       section alone gave under 0.8%. The ring ran 7% below the section
+       bench's -45 degree point.
+     - risks THD at the trimmed code
+     - The folded cascode stood on 1.5 units of current while the pairs
+       swung 1.7 units into each folding node, so it turned off and z
+       clipped. A third top-load unit and a seventh folding sink a side.
+       THD at mid code is 0.73, 1.00 and 0.60% at tt, ss and ff, 1.21% at
+       worst with mismatch, and 1.50% at ss and code 0. At the code that
+       the trim finds it is 1.10% at ss, so the 1% aim is missed there and
+       listed in ``signoff/pending``.
+     - Bench ``section_loaded``, row ``section_loaded_f`` (the loaded
+       section's -45 degree point within 2% of the ring's frequency at
+       codes 0, 64 and 127 at ss) and stretch row ``section_loaded_hd3``;
+       rows ``thd_mismatch`` (1.5%) and ``thd_trimmed`` (1%); the code
+       sweeps in ``doc/crossings.rst``.
+   * - K
+     - The datasheet gave the output common mode as 0.40 V, while it runs
+       from 0.31 to 0.45 V over the crossings.
+     - documents
+     - The ring bench prints the mean of the eight pins (``out_cm_mv``),
+       and the datasheet gives the range from runs.
+     - ``ring`` bench at every corner and crossing.

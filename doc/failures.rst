@@ -301,7 +301,8 @@ Phase spacing stretch missed at ss after the cascode change
    0.95 deg before, while the 3 deg row holds (``signoff sim
    signoff/dunring.toml ring --corner ss --samples 10`` on commit
    36392a2). THD with mismatch at ss fell to 1.32% in the same run. Not
-   mended yet.
+   mended. In the sign-off run on a clean clone of 90b09bc, whose bench
+   draws the samples differently, the worst ss sample reads 0.99 deg.
 
 Layout
 ------

@@ -46,7 +46,7 @@ frequency.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IREF | in | 1 uA into the pin |
+| IREF | in | 1 uA into the pin, fixed or from a bias generator (see below) |
 | EN | in | 1 starts the ring, 0 removes all bias |
 | CLK32K | in | 32.768 kHz reference clock of the trim logic |
 | RST_N | in | asynchronous reset of the trim logic, low active |
@@ -54,7 +54,7 @@ frequency.
 | CODE_IN6..CODE_IN0 | in | stored DAC code, 64 is mid code |
 | CODE6..CODE0 | out | DAC code in use |
 | DONE | out | frequency search finished |
-| OUT1P..OUT4N | out | four differential sines, 45 degrees apart, common mode 0.40 V |
+| OUT1P..OUT4N | out | four differential sines, 45 degrees apart, common mode near 0.40 V (0.31 to 0.48 V over the crossings) |
 | SLICE | out | slicer output from out4, the logic's ring clock |
 
 The core, `dunring_core`, has the same analog ports, with CODE6..CODE0 as
@@ -62,60 +62,90 @@ inputs and no logic ports. The bridges into and out of the logic switch at
 half the supply, and every logic pin passes through a sky130_fd_sc_hd__buf_1,
 so the DAC sees a kit gate's edges and the slicer drives a kit gate's input.
 
+## Reference current
+
+The amplitude is IREF times R_set, a res_high_po string in the DAC, so it
+depends on how IREF is made. A fixed 1 uA, as the testbenches feed it, lets
+the amplitude follow res_high_po, which moves about 18% at the crossings of
+the specification's ranges. A bias generator that makes IREF as a voltage
+over a res_high_po cancels R_set, so the amplitude holds near 100 mV, while
+the mid-code frequency spreads wider and the trim takes it back. The ring
+decks take both (`.param tracking=0` or `1`, in `benches/iref.sp`), and the
+own row amplitude_tracking holds the second within 90 to 110 mV. The
+datasheet gives both uses' figures over corners and crossings, so that an
+integrator can choose.
+
 ## Results
 
 Every figure below comes from `signoff run` on `signoff/dunring.toml` and
-`signoff/vdba.toml`, as `.ci/run` ran them on a clean clone of commit
-53c2fa2, where both ended in SIGNOFF PASS. The datasheet
-(`doc/datasheet.rst`) holds the same figures for every row, with the
-netlist each one comes from and its plots. The ring rows run the whole
-circuit, `dunring`, with the trim logic in Icarus through d_cosim, TRIM low
-and CODE_IN at mid code (64), from enable for 0.76 ms at each corner: tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low
-R and C). Its four sections are the drawn section's extracted netlist
-(capacitance only), and every other block is simulated from its schematic.
-Rows with samples take ten fixed-seed mismatch samples at each corner.
-signoff's own report says "on the schematic" for the whole-circuit rows
-because most of their blocks are schematics.
+`signoff/vdba.toml` on a clean clone of commit 90b09bc. The later commits
+change only documents. `signoff/vdba.toml` ended in SIGNOFF PASS.
+`signoff/dunring.toml` ended in SIGNOFF FAIL in that run, because
+amplitude_mismatch, tightened by the margins work, was missed before it was
+listed in `signoff/pending`. With it listed the same figures give SIGNOFF
+OPEN. Every row of the
+specification is met. The datasheet (`doc/datasheet.rst`) holds the same
+figures for every row, with the netlist each one comes from and its plots.
+The ring rows run the whole circuit, `dunring`, with the trim logic in
+Icarus through d_cosim, TRIM low and CODE_IN at mid code (64), from enable
+for 0.76 ms at each corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and
+C) and ff (1.98 V, 85 C, low R and C). Its four sections are the drawn
+section's extracted netlist (capacitance only), and every other block is
+simulated from its schematic. Rows with samples take ten fixed-seed
+mismatch samples at each corner. signoff's own report says "on the
+schematic" for the whole-circuit rows because most of their blocks are
+schematics.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
 | Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 | ring |
-| Supply current (idd) | at most 65 uA, tt only | 54.8 uA | | | ring |
-| Frequency at mid code (f_mid) | 80 to 180 kHz | 114.9 kHz | 123.7 kHz | 111.9 kHz | ring |
-| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.78 deg | 0.95 deg | 0.67 deg | ring |
-| THD of each output (thd) | at most 2% | 0.83% | 1.20% | 0.68% | ring |
-| Amplitude (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.5 mV | ring |
-| Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 117 us | 70 us | ring |
-| Miller OTA phase margin (ota_pm) | at least 55 deg | 68.1 deg | 85.4 deg | 56.7 deg | schematic |
-| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 64.7 deg | 54.3 deg | 64.5 deg | model |
-| Frequency after the trim search (trim) | 98 to 102 kHz | 100.2 kHz | 100.1 kHz | 99.9 kHz | model |
-| Ring at the code found (code_transfer) | 95 to 105 kHz | 99.4 kHz | 98.5 kHz | 98.7 kHz | ring |
-| Model against ring, mid code and code found (model_agreement) | at most 3% | 0.75% | 1.62% | 1.27% | model and ring |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 61.7 deg | 62.2 deg | 60.5 deg | extracted section |
+| Supply current (idd) | at most 65 uA, tt only | 59.0 uA | | | ring |
+| Frequency at mid code (f_mid) | 80 to 180 kHz | 115.3 kHz | 124.2 kHz | 112.8 kHz | ring |
+| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.80 deg | 0.99 deg | 0.71 deg | ring |
+| THD of each output (thd) | at most 2% | 0.73% | 1.00% | 0.60% | ring |
+| Amplitude (amplitude) | 80 to 120 mV | 99.8 mV | 107.8 mV | 88.4 mV | ring |
+| Enable to 90% of amplitude (settle) | at most 200 us | 81 us | 98 us | 38 us | ring |
+| Miller OTA phase margin (ota_pm) | at least 55 deg | 75.4 deg | 95.5 deg | 63.1 deg | schematic |
+| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 61.7 deg | 53.9 deg | 61.2 deg | model |
+| Frequency after the trim search (trim) | 98 to 102 kHz | 100.5 kHz | 100.4 kHz | 99.5 kHz | model |
+| Ring at the code found (code_transfer) | 95 to 105 kHz | 99.8 kHz | 99.1 kHz | 98.7 kHz | ring |
+| Model against ring, mid code and code found (model_agreement) | at most 3% | 0.62% | 1.32% | 0.82% | model and ring |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 58.6 deg | 59.1 deg | 57.3 deg | extracted section |
 | Trim logic testbench failures (logic_bench) | 0 | 0 | | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
 | Flow violations (route) | 0 | 0 | | | gates |
 | Slack, slow and fast Liberty, 5% derate (slack_slow, slack_fast) | at least 0 ns | 0.164 ns, 0.124 ns | | | gates |
-| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 115.5 kHz | 128.6 kHz | 111.2 kHz | extracted section |
-| Area of the drawn section (area) | reported | 26,318 um2 (320.6 x 82.1 um) | | | layout |
-| THD, stretch | at most 1% | 0.83% | 1.20%, missed | 0.68% | ring |
-| Phase spacing, stretch | at most 1 deg | 0.78 deg | 0.95 deg | 0.67 deg | ring |
+| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 115.9 kHz | 129.1 kHz | 111.9 kHz | extracted section |
+| Area of the drawn section (area) | reported | 29,414 um2 (358.3 x 82.1 um) | | | layout |
+| THD, stretch | at most 1% | 0.73% | 1.00% (0.998%) | 0.60% | ring |
+| Phase spacing, stretch | at most 1 deg | 0.80 deg | 0.99 deg | 0.71 deg | ring |
 
-The trim search on the model finds codes 47, 39 and 49 at tt, ss and ff,
-and the ring on transistors runs within 1.5% of 100 kHz there. The
-project's own rows, from its design review, are in the datasheet. Among
-them, the amplitude of every output with mismatch (amplitude_mismatch)
-reaches 80.5 mV at ff in sample 5, THD with mismatch 1.57% at ss, and THD at
-the code found (thd_trimmed) 1.43% at ss. The drawn section passes the
-kit's DRC decks (KLayout and Magic's full rules) with no error and matches
-its schematic in LVS (97 devices, 12 ports). The four planted faults (two
-in circuits, one in the layout, one in the logic) are each caught.
+The trim search on the model lands within 0.5% of 100 kHz at every
+corner, and the ring on transistors runs within 1.3% of 100 kHz at the code
+found. The project's own rows, from its design review, are in the
+datasheet. The margins work tightened three of them, and two are missed
+and listed in `signoff/pending`:
 
-The crossing corners and the code extremes are recorded in
-`doc/crossings.rst`. Two cases at code 0 are missed there and listed in
-`signoff/pending`: settle at ss, 85 C (203.6 us) and THD at ss, -40 C
-(5.93%).
+| Own row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| THD with mismatch (thd_mismatch) | at most 1.5% | 0.79% | 1.21% | 0.66% |
+| THD at the code found (thd_trimmed) | at most 1% | 0.79% | 1.10%, missed | 0.64% |
+| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 95.6 to 104.3 mV | 104.1 to 111.8 mV | 81.9 to 94.7 mV, missed |
+| Amplitude with a bias generator's IREF (amplitude_tracking) | 90 to 110 mV | 97.5 mV | 95.9 mV | 97.8 mV |
+| Loaded section against the ring, codes 0, 64, 127 (section_loaded_f) | at most 2% | | 0.04%, 0.15%, 0.21% | |
+
+The drawn section passes the kit's DRC decks (KLayout and Magic's full
+rules), matches its schematic in LVS (101 devices, 12 ports) and has a LEF
+view that signoff checks. The four planted faults (two in circuits, one in
+the layout, one in the logic) are each caught.
+
+The crossing corners, the code extremes and the mismatch runs at the
+crossings with both uses of IREF are recorded in `doc/crossings.rst`.
+Three cases there are listed in `signoff/pending`: the settle time at ss,
+85 C and code 0; the amplitude with mismatch and the fixed IREF at three
+crossings (76.3 to 124.1 mV), which the bias generator's IREF holds within
+90.9 to 101.6 mV; and a ring run at ss, 85 C with the fixed IREF that did
+not finish.
 
 With the trim logic in the deck through d_cosim, ngspice resolves every
 kit gate's edge, and a ring run costs about 1.7 times the core's alone.
@@ -301,7 +331,7 @@ These commands do the work on a machine that has the tools below:
 make ring            # the whole circuit from enable at mid code, at tt (CORNER=ss, TEMP=-40, VDD=1.62 override)
 make model           # the model bench at one corner: block runs, the model's trim search, the ring at mid code and at the code found
 make trim            # the same bench into build/trim/, for its trim search and the ring at the code found
-make layout          # the drawn section into build/layout/vdba.gds and its picture into doc/vdba_layout.png
+make layout          # the drawn section into build/layout/vdba.gds and vdba.lef, and its picture into doc/vdba_layout.png
 make check           # measurement tests, the layout, signoff run on both configurations, then the pending list
 ```
 
@@ -310,10 +340,13 @@ pytest) when they are missing, and compile the trim logic with Icarus
 Verilog into `build/dunring_trim.vvp`, which the ring deck loads through
 d_cosim. `make section`, `make ota`, `make ota_preset`,
 `make cmfb`, `make peakdet`, `make preset`, `make ring_ceiling`,
-`make ring_floor` and `make section_thd` run the block benches the same way,
+`make ring_floor`, `make section_thd` and `make section_loaded` run the block benches the same way,
 and the ring deck takes another code as `.param code` (for example
-`signoff sim signoff/dunring.toml ring --at code=127`). `make crossings` runs
-the benches at the crossing corners outside CI (`doc/crossings.rst`).
+`signoff sim signoff/dunring.toml ring --at code=127`) and the bias
+generator's IREF as `.param tracking=1`. `make crossings` runs the benches
+at the crossing corners outside CI, and `make crossings-mismatch` runs the
+ring there with ten mismatch samples and both uses of IREF
+(`doc/crossings.rst`).
 `make logic` runs the trim logic's testbench and reset test, and `make flow`
 its OpenROAD flow.
 
@@ -340,7 +373,7 @@ Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME`.
 | `cells/` | one SPICE subcircuit per block, and the levels above (`dac.sp` is written by `dac.py`) |
 | `rtl/` | the trim logic and `dunring_trim_cosim.sv`, which gives it the one input and one output vector that d_cosim needs |
 | `layout/` | `vdba.tcl`, the Magic script that draws the section, and `snapshot.py`, which writes its picture |
-| `benches/` | ngspice decks, and `ringmeas.py`, the ring's measurement |
+| `benches/` | ngspice decks, their shared stimulus, IREF and load includes, `ringmeas.py`, the ring's measurement, and `section_loaded.py`, the loaded section bench |
 | `signoff/` | the two sign-off configurations (`dunring.toml` for the whole circuit, `vdba.toml` for the drawn section), their locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossing corners, for `make crossings` |
 | `model/` | the real-number model of the ring and its amplitude loop, the model bench `modelbench.py` and the trim run on the model |
