@@ -9,6 +9,8 @@ SET_RESISTOR = "sky130_fd_pr__res_high_po w=2.85 l=33.1"
 UNIT = f"{PFET} w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 SWITCH = f"{NFET} w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 MIRROR = f"{NFET} w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+PULLUP = f"{PFET} w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+PULLDOWN = f"{NFET} w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 
 OUTER_UNITS = 7  # VSETAP to VSETBP, and VSETBN to VSETAN
 INNER_UNITS = 5  # VSETBP to VCM, and VCM to VSETBN
@@ -31,6 +33,11 @@ XMOFFC CORE ENB VSS VSS {NFET} w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOFFP PUNIT EN VDD VDD {PFET} w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOFFS PSTRING EN VDD VDD {PFET} w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* OFF STATE OF THE BIAS LINES
+* While EN is low every line that feeds a diode in a block is pulled to VDD, so no mirror is
+* left with its gate on a node that only leakage holds. l=1 keeps their leakage with EN high
+* far below an LSB at ff and 85 C.
+{line_pullups}
 {reference}
 * SETPOINT STRING
 * The string's current sets the amplitude, so its mirror is long and wide for matching.
@@ -72,6 +79,11 @@ def chain(prefix, top, bottom, count, node, resistor=RESISTOR):
     return [f"X{prefix}{i} {nodes[i - 1]} {nodes[i]} VSS {resistor}" for i in range(1, count + 1)]
 
 
+def line_pullups():
+    lines = ["ISEC1", "ISEC2", "ISEC3", "ISEC4", "IFIX1", "IFIX2", "IFIX3", "IFIX4", "IDET", "IOTA", "ISLC"]
+    return "".join(f"XMOFF_{line} {line} EN VDD VDD {PULLUP}\n" for line in lines)
+
+
 def reference():
     text = "* REFERENCE AND FIXED SINKS\n"
     text += "* Every 1 uA copy and the 0.25 uA unit feed are built from one device, so their ratio does\n"
@@ -92,7 +104,7 @@ def netlist():
     lines += chain("RSC", "VCM", "VSETBN", INNER_UNITS, "SC", SET_RESISTOR)
     lines += chain("RSD", "VSETBN", "VSETAN", OUTER_UNITS, "SD", SET_RESISTOR)
     lines += chain("RB", "VSETAN", "VSS", BOTTOM_UNITS, "RB")
-    text = HEAD.format(NFET=NFET, PFET=PFET, reference=reference()) + "\n".join(lines) + "\n" + CAPS
+    text = HEAD.format(NFET=NFET, PFET=PFET, reference=reference(), line_pullups=line_pullups()) + "\n".join(lines) + "\n" + CAPS
 
     text += "".join(f"XPD{i} PUNIT PUNIT VDD VDD {UNIT}\n" for i in range(1, DIODE_UNITS + 1))
     text += "\n* OFFSET OF 24 LSB\n"
@@ -101,6 +113,7 @@ def netlist():
     for bit in range(BITS):
         text += f"\n* BIT {bit}\n"
         text += f"XSW{bit} BIT{bit} CODE{bit} CORE VSS {SWITCH}\n"
+        text += f"XOFF{bit} BIT{bit} ENB VSS VSS {PULLDOWN} $ holds the bit line while EN is low\n"
         text += "".join(f"XPB{bit}_{i} BIT{bit} PUNIT VDD VDD {UNIT}\n" for i in range(1, 2**bit + 1))
 
     return text + TAIL
