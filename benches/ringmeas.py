@@ -187,23 +187,31 @@ def analyse(record, window=WINDOW_S):
     sliced, _ = frequency(time[mask], record["slice"][mask])
     figures["slice_error_pct"] = 100.0 * abs(sliced - freq) / freq
 
-    # enable to 90% of the settled amplitude, worst output
-    enable = enable_time(time, record["en"])
+    # last enable to 90% of the settled amplitude, worst output
+    edges = enable_edges(time, record["en"])
+    enable = edges[-1]
     after = time >= enable
     settles = []
     for k, signal in enumerate(outputs):
         settled = figures["amp_mv"][k] / 1e3
         settles.append(settle_time(time[after], signal[after], 1.0 / freq, settled, enable))
     figures["t_settle_us"] = 1e6 * max(settles)
+
+    # highest envelope from the first enable, worst output
+    after = time >= edges[0]
+    peaks = [envelope(time[after], signal[after], 1.0 / freq)[1].max() for signal in outputs]
+    figures["overshoot_mv"] = 1e3 * max(peaks)
     return figures
 
 
-def enable_time(time, en):
+def enable_edges(time, en):
+    """Rising crossings of the enable's middle level; a record that starts high counts as one."""
     level = (en.max() + en.min()) / 2.0
-    index = np.nonzero(en >= level)[0]
+    high = en >= level
+    index = np.nonzero(high & np.concatenate([[True], ~high[:-1]]))[0]
     if len(index) == 0 or en.max() - en.min() < 0.5:
         raise RecordError("no enable edge in the record")
-    return time[index[0]]
+    return time[index]
 
 
 def report(figures):
@@ -217,6 +225,7 @@ def report(figures):
         lines.append(f"amp_mv = {figures['amp_mv'][k]:.4f}")
         lines.append(f"thd_pct = {figures['thd_pct'][k]:.4f}")
     lines.append(f"t_settle_us = {figures['t_settle_us']:.4f}")
+    lines.append(f"overshoot_mv = {figures['overshoot_mv']:.4f}")
     lines.append(f"slice_error_pct = {figures['slice_error_pct']:.4f}")
     return lines
 

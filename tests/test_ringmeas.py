@@ -35,6 +35,32 @@ def four_phase(lags=(45, 90, 135, 180), amplitude=0.1, offsets=(0.01, -0.01, 0.0
     return {"time": time, "en": en, "outputs": outputs, "supply": supply, "slice": sliced}
 
 
+def shaped(envelopes, edges=((ENABLE, STOP),)):
+    """Four-phase ring whose outputs follow the given envelopes, and EN high over each edge pair."""
+    record = four_phase()
+    time = record["time"]
+    record["outputs"] = [sine(time, 1.0, lag) * envelope(time)
+                         for lag, envelope in zip((45, 90, 135, 180), envelopes)]
+    record["en"] = np.zeros_like(time)
+    for rise, fall in edges:
+        record["en"][(time >= rise) & (time < fall)] = 1.8
+    return record
+
+
+def overshoot(peak, rise=40e-6, hold=20e-6, fall=100e-6, settled=0.1, start=ENABLE):
+    """Envelope that ramps from start to peak, holds, then falls to its settled value."""
+    times = [0.0, start, start + rise, start + rise + hold, start + rise + hold + fall, STOP]
+    return lambda time: np.interp(time, times, [0.0, 0.0, peak, peak, settled, settled])
+
+
+def growth(tau, start=ENABLE, stop=STOP, amplitude=0.1):
+    """Envelope that grows from start with the time constant tau and drops to zero at stop."""
+    def envelope(time):
+        on = (time > start) & (time < stop)
+        return np.where(on, amplitude * (1 - np.exp(-(time - start) / tau)), 0.0)
+    return envelope
+
+
 def write_record(path, record, columns=None):
     columns = columns or ringmeas.COLUMNS
     data = np.column_stack([record["time"], record["en"], *record["outputs"], record["supply"],
@@ -95,6 +121,44 @@ def test_settle_time_of_a_known_envelope():
     assert figures["t_settle_us"] == pytest.approx(expected, abs=12.0)
 
 
+def test_clean_ring_has_no_overshoot():
+    assert ringmeas.analyse(four_phase())["overshoot_mv"] == pytest.approx(100.0, rel=0.03)
+
+
+def test_overshoot_of_a_known_envelope():
+    figures = ringmeas.analyse(shaped([overshoot(0.13)] * 4))
+    assert figures["amp_mv"] == pytest.approx([100.0] * 4, rel=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(130.0, rel=0.03)
+
+
+def test_settle_taken_from_the_last_enable():
+    restart = 320e-6
+    first, second = growth(40e-6, stop=300e-6), growth(40e-6, start=restart)
+    record = shaped([lambda time: first(time) + second(time)] * 4, ((ENABLE, 300e-6), (restart, STOP)))
+    figures = ringmeas.analyse(record)
+    assert figures["t_settle_us"] == pytest.approx(40e-6 * math.log(10) * 1e6, abs=12.0)
+
+
+def test_settle_from_the_first_enable_would_be_wrong():
+    # A slow first start and a fast restart read 333 us from the first enable.
+    restart = 320e-6
+    first, second = growth(40e-6, stop=300e-6), growth(10e-6, start=restart)
+    record = shaped([lambda time: first(time) + second(time)] * 4, ((ENABLE, 300e-6), (restart, STOP)))
+    figures = ringmeas.analyse(record)
+    assert figures["t_settle_us"] == pytest.approx(10e-6 * math.log(10) * 1e6, abs=12.0)
+
+
+def test_overshoot_covers_both_starts():
+    restart = 320e-6
+    edges = ((ENABLE, 300e-6), (restart, STOP))
+    for peaks, expected in (((0.13, 0.11), 130.0), ((0.11, 0.125), 125.0)):
+        first = overshoot(peaks[0], fall=50e-6)
+        second = overshoot(peaks[1], fall=50e-6, start=restart)
+        start = lambda time, first=first, second=second: np.where(time < 300e-6, first(time), second(time))
+        figures = ringmeas.analyse(shaped([start] * 4, edges))
+        assert figures["overshoot_mv"] == pytest.approx(expected, rel=0.03)
+
+
 def test_reversed_ring_fails_every_output():
     figures = ringmeas.analyse(four_phase(lags=(-45, -90, -135, -180)))
     assert figures["outputs_ok"] == 0
@@ -125,6 +189,14 @@ def test_worst_settle_in_either_order():
     for record in (slow_first, slow_last):
         figures = ringmeas.analyse(record)
         assert figures["t_settle_us"] == pytest.approx(40e-6 * math.log(10) * 1e6, abs=12.0)
+
+
+def test_worst_overshoot_in_either_order():
+    for worst in (0, 3):
+        envelopes = [overshoot(0.11)] * 4
+        envelopes[worst] = overshoot(0.13)
+        figures = ringmeas.analyse(shaped(envelopes))
+        assert figures["overshoot_mv"] == pytest.approx(130.0, rel=0.03)
 
 
 def test_one_bad_output_counts_once():
@@ -182,6 +254,13 @@ def test_short_record_fails():
         ringmeas.analyse(short)
 
 
+def test_flat_enable_fails():
+    record = four_phase()
+    record["en"] = np.full_like(record["time"], 1.8)
+    with pytest.raises(ringmeas.RecordError):
+        ringmeas.analyse(record)
+
+
 def test_script_exit_codes(tmp_path):
     script = os.path.join(HERE, "..", "benches", "ringmeas.py")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -193,6 +272,7 @@ def test_script_exit_codes(tmp_path):
     assert good.returncode == 0
     assert "outputs_ok = 4" in good.stdout
     assert good.stdout.count("amp_mv = ") == 4
+    assert "overshoot_mv = " in good.stdout
 
     write_record(tmp_path / "ring.dat", four_phase(amplitude=0.0))
     dead = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
