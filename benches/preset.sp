@@ -2,6 +2,7 @@ dunring preset: VCTL and VCM when PRE falls, whole core from enable at mid code
 .include ../cells/dunring_core.sp
 
 .include stimulus.sp
+.include enable.sp
 .include iref.sp
 .include loads.sp
 

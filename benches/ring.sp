@@ -2,6 +2,7 @@ dunring ring: whole circuit from enable at mid code, figures by benches/ringmeas
 .include ../cells/dunring.sp
 
 .include stimulus.sp
+.include enable.sp
 .include iref.sp
 .include loads.sp
 

@@ -2,6 +2,7 @@ dunring ring_ceiling: ring with VCTL held at its ceiling from enable, figures by
 .include ../cells/ring.sp
 
 .include stimulus.sp
+.include enable.sp
 .include iref.sp
 .include loads.sp
 

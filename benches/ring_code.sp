@@ -2,6 +2,7 @@ dunring ring at a fixed code: the core with CODE driven from the bench, for the 
 .include ../cells/dunring_core.sp
 
 .include stimulus.sp
+.include enable.sp
 .include iref.sp
 .include loads.sp
 

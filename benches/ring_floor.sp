@@ -2,6 +2,7 @@ dunring ring_floor: ring with VCTL held at its floor from enable must decay afte
 .include ../cells/ring.sp
 
 .include stimulus.sp
+.include enable.sp
 .include iref.sp
 .include loads.sp
 

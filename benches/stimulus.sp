@@ -1,9 +1,7 @@
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* ENABLE AND CODE, real edges through 1 kOhm
-ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
-ren en_src en 1k
+* STORED CODE, real edges through 1 kOhm
 vcode6 code6_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/64) - 2*floor(code/128))})
 rcode6 code6_src code6 1k
 vcode5 code5_src 0 pwl(0 0 1u 0 1.01u {vdd*(floor(code/32) - 2*floor(code/64))})
