@@ -3,7 +3,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-BENCHES := ring ring_ceiling ring_floor section section_thd section_loaded cmfb ota ota_preset peakdet preset model
+BENCHES := ring restart enlow ring_ceiling ring_floor section section_thd section_loaded cmfb ota ota_preset peakdet preset model
 
 .PHONY: $(BENCHES) deps test check pending clean layout crossings crossings-mismatch trim logic flow
 
@@ -26,7 +26,7 @@ $(TRIM_VVP): $(TRIM_RTL)
 $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_FLAG)
 
-ring model: $(TRIM_VVP)
+ring restart enlow model: $(TRIM_VVP)
 
 # TRIM SEARCH
 # The search runs inside the model bench, after the block runs that give the model its
@@ -52,7 +52,7 @@ doc/vdba_layout.png: build/layout/vdba.gds layout/snapshot.py
 
 # CROSSINGS, outside CI
 # Each block's shortest bench at the corners that the ranges allow beyond tt, ss and ff,
-# then the whole core at every crossing and at the code extremes. Figures are recorded in
+# then the whole circuit at every crossing at codes 0, 64 and 127. Figures are recorded in
 # doc/crossings.rst.
 CROSSINGS := crossings/crossings.toml
 CROSSING_BLOCKS := section section_thd cmfb ota ota_preset peakdet preset
@@ -60,8 +60,7 @@ CROSSING_CORNERS := ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
 crossings: deps $(TRIM_VVP)
 	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
-	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/ring
-	signoff sim $(CROSSINGS) ring --corner ss_hot,ff_cold --at code=0,127 --samples 0 --out build/crossings/codes
+	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --at code=0,64,127 --samples 0 --out build/crossings/ring
 
 # The ring with ten fixed-seed mismatch samples at the four crossings that move res_high_po
 # furthest, with the bench's fixed IREF (tracking=0) and with a bias generator's IREF (tracking=1).
