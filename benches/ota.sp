@@ -20,17 +20,17 @@ isec isec 0 0.88u
 lbreak out inn 1e6
 cbreak inn ac 1
 vac ac 0 dc 0 ac 1
-xdut inp inn out iota vdd 0 ota
+xdut inp inn out stage1 iota vdd 0 ota
 xrdet vdet pi_d 0 sky130_fd_pr__res_high_po w=0.35 l=800 $ detector load
-xlf pi_d inn out pre vcm isec iota vdd 0 loopfilter
+xlf pi_d inp inn out stage1 pre vdd vcm isec iota vdd 0 loopfilter
 cgates out 0 80f $ est. wire load, VCTL gates of four sections
 
 * OTA WOUND UP AGAINST THE CLAMP
 iota2 iota2 0 1u
 vinn2 inn2 0 0.435
 vinp2 inp2 0 0.535
-xdut2 inp2 inn2 out2 iota2 vdd 0 ota
-xlf2 vdet2 pin2 out2 pre vcm isec iota2 vdd 0 loopfilter
+xdut2 inp2 inn2 out2 stage2 iota2 vdd 0 ota
+xlf2 vdet2 inp2 pin2 out2 stage2 pre vdd vcm isec iota2 vdd 0 loopfilter
 vdet2 vdet2 0 0.435
 cpin2 pin2 0 1p
 

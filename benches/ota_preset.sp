@@ -16,9 +16,9 @@ xms isec isec vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 lbreak pin inn 1e6
 cbreak inn ac 1
 vac ac 0 dc 0 ac 1
-xdut inp inn out iota vdd 0 ota
+xdut inp inn out stage1 iota vdd 0 ota
 xrdet vdet pi_d 0 sky130_fd_pr__res_high_po w=0.35 l=800 $ detector load
-xlf pi_d pin out pre vcm isec iota vdd 0 loopfilter
+xlf pi_d inp pin out stage1 pre vdd vcm isec iota vdd 0 loopfilter
 cgates out 0 80f $ est. wire load, VCTL gates of four sections
 
 * The OTA has a second operating point with its output high and the mirror off.

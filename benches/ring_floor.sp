@@ -16,16 +16,16 @@ rctl vctl_src vctl 10k
 * DUT
 xdac code6 code5 code4 code3 code2 code1 code0 en iref isec1 isec2 isec3 isec4
 + ifix1 ifix2 ifix3 ifix4 idet iota islc vcm vsetap vsetbp vsetbn vsetan vdd 0 dac
-xring out1p out1n out2p out2n out3p out3n out4p out4n z1p vctl vcm
+xring out1p out1n out2p out2n out3p out3n out4p out4n z1p z1n z2p z2n z3p z3n z4p z4n vctl vcm
 + isec1 isec2 isec3 isec4 ifix1 ifix2 ifix3 ifix4 vdd 0 ring
-xkick en z1p pre vdd 0 kick
+xkick en pre z1p z1n z2p z2n z3p z3n z4p z4n iota vdd 0 kick
 xslc out4p out4n slice islc vdd 0 slicer
 
 * DETECTOR AND OTA BIAS STAND-INS
 xdet out1p out1n out2p out2n out3p out3n out4p out4n vsetap vsetbp vsetbn vsetan idet vdet vrep vdd 0 peakdet
 rdet vdet 0 1meg
 rrep vrep 0 1meg
-riota iota vdd 1meg
+xmiota iota iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the OTA's bias diode
 
 .control
 set num_threads=1

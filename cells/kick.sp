@@ -1,4 +1,4 @@
-.subckt kick EN ZK PRE VDD VSS
+.subckt kick EN PRE Z1P Z1N Z2P Z2N Z3P Z3N Z4P Z4N IOTA VDD VSS
 
 * ENABLE INVERTER
 * The gates use l=0.5 because minimum length leaked about 80 nA at ff and 85 C.
@@ -6,28 +6,14 @@ XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRESET DELAY
-* Only the device at the switched end of each stack is gated and the others stay on, to keep
-* every stack node defined while EN is low.
-XMD1 DS1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 in series, starved charge of CD
-XMD2 DS2 VSS DS1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3 DS3 VSS DS2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD4 DS4 VSS DS3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD5 DS5 VSS DS4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD6 DS6 VSS DS5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD7 DS7 VSS DS6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD8 DS8 VSS DS7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD9 DS9 VSS DS8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD10 DS10 VSS DS9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD11 DS11 VSS DS10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD12 DS12 VSS DS11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD13 DS13 VSS DS12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD14 DS14 VSS DS13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD15 DS15 VSS DS14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD16 DLY ENB DS15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CD charges from a copy of the OTA's bias, so PRE lasts long enough at every corner for VREP to
+* settle before the integrator's preset is let go. A stack of long pfets ended PRE after 17 us at
+* ff, while VREP was still rising.
+XMDC DLY IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA, off while EN is low
 XMDR DLY ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.15 pF
+XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ about 1.4 pF
 
-* The strong pfet puts the trip near VDD - |Vtp|. PRE still ends sooner at ff (about 17 us after EN) than at ss (about 39 us).
+* The strong pfet puts the trip near VDD - |Vtp|, so PRE is longest at ff and high supply.
 * The long nfet limits the shoot-through while the ramp crosses.
 XMT1P DONEB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1N DONEB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -47,7 +33,7 @@ XMW1 LATEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * so the kick charge follows CW and the stack ratio more than the corner.
 XMW2 LATEB DONE WS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMW5 WS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCW LATEB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF
+XCW LATEB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 220 fF, kick charge for about 60 mV on the ring
 XMW3 LATE LATEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMW4 LATE LATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -57,9 +43,20 @@ XMF2 FIRE LATE FN1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd
 XMF3 FIRE DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF4 FIRE LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* RING HOLD
+* Until PRE ends, and all the time EN is low, every section's z+ is tied to its z-. The ring
+* then starts from zero at the kick, and never from the imbalance of its own bias coming up,
+* which reached about 100 mV at 85 C. Both devices of each gate see z near 1 V.
+XMH1N Z1P DONEB Z1N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH1P Z1P DONE Z1N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2N Z2P DONEB Z2N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2P Z2P DONE Z2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3N Z3P DONEB Z3N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3P Z3P DONE Z3N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH4N Z4P DONEB Z4N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH4P Z4P DONE Z4N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * KICK SINK
-XMK1 ZK FIRE KS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series for under 1 uA
-XMK2 KS1 VDD KS2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK3 KS2 VDD KS3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK4 KS3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK1 Z1P FIRE KS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, as the pulse delay's stack
+XMK2 KS1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

@@ -1,4 +1,4 @@
-.subckt loopfilter VDET PIN VCTL PRE VCM ISEC IOTA VDD VSS
+.subckt loopfilter VDET VREP PIN VCTL STAGE1 PRE EN VCM ISEC IOTA VDD VSS
 
 * PI NETWORK
 XRIN VDET PIN VSS sky130_fd_pr__res_high_po w=0.35 l=4170 $ 4.5 MOhm, scaled with the detector slope
@@ -18,18 +18,19 @@ XMPN PZ PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 XMPP PZ PREB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRESET LEVEL
-* VP is 2 uA into 224 kOhm, which tracks VCM (1 uA into 400 kOhm) and sits about 48 mV above it,
-* near 0.2 Gm of negative conductance. An nfet follower buffers it against the capacitor's charging
+* VP is 2 uA into 205 kOhm, which tracks VCM (1 uA into 400 kOhm) and sits about 10 mV above it.
+* The proportional step at release adds the rest, so the preset is set near the VCTL that mid code
+* needs at tt, and the start overshoots less at high codes. An nfet follower buffers it against the capacitor's charging
 * current, and the diode XMVD above VP cancels the follower's gate-source drop. All of it
 * draws current only while PRE is high.
 XMV1 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV2 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVS VG PREB PV1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PRE gate, wide for little drop
 XMVD VG VG VP VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, 20 kOhm at 2 uA
-XRV1 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
-XRV2 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=449
+XRV1 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=410
+XRV2 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=410
 XMVF VDD VG VF VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMVD at the same 2 uA
-XRVF VF VPRE VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ 100 kOhm, keeps the OTA follower stable against 10 pF
+XRVF VF VPRE VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, keeps the OTA follower stable against 10 pF and the detector's pole on VREP
 XMW1 PV2 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 PV2 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWS NW PREB PV2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,6 +49,24 @@ XMCD1 CX1 CX1 CS CS sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 p
 XMCD2 CX2 CX2 CX1 CX1 sky130_fd_pr__pfet_01v8_lvt w=0.75 l=5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMCS CX2 CB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 25 nA, a tenth of the replica's tail
 XMCH VSS CX2 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on VCTL, short so its gate adds little load to the OTA
+
+* RESET WHILE EN IS LOW
+* Both plates of the integrator and VCTL go to VSS, so every wake starts from the preset.
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRI PIN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, its leakage lands on PIN
+XMRZ PZ ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRC VCTL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* INTEGRATOR HOLD ON THE UPPER CLAMP
+* Once the clamp takes the OTA's output, PIN would drift toward VDET and charge the integrator
+* for as long as the amplitude stays low. STAGE1 falls when the output stage turns off, SAT then
+* rises and XMSW ties PIN to VREP, so the integrator holds what it has. In normal operation PIN
+* equals VREP, and the switch carries no current.
+XMSP SAT IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA
+XMSN SAT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the OTA's output device, trips near a tenth of its current
+XMSR SAT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSW PIN SAT VREP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOWER CLAMP
 XMCL VDD CB VCTL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 150 times the diode's W/L

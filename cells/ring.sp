@@ -1,4 +1,4 @@
-.subckt ring OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N OUT4P OUT4N Z1P VCTL VCM ISEC1 ISEC2 ISEC3 ISEC4 IFIX1 IFIX2 IFIX3 IFIX4 VDD VSS
+.subckt ring OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N OUT4P OUT4N Z1P Z1N Z2P Z2N Z3P Z3N Z4P Z4N VCTL VCM ISEC1 ISEC2 ISEC3 ISEC4 IFIX1 IFIX2 IFIX3 IFIX4 VDD VSS
 
 * SECTIONS
 * Section 1 takes out4 crossed, which closes the ring with an inversion.

@@ -221,8 +221,8 @@ def controller_deck(header, netlist, mode):
         for side in "pn":
             text += f"rw{k + 1}{side} sw{k + 1}{side} w{k + 1}{side} 20k\ncw{k + 1}{side} w{k + 1}{side} 0 5p\n"
     text += "xdet w1p w1n w2p w2n w3p w3n w4p w4n vsetap vsetbp vsetbn vsetan idet vdet vrep vdd 0 peakdet\n"
-    text += "xota vrep pin vctl iota vdd 0 ota\n"
-    text += "xlf vdet pin vctl pre vcm isec1 iota vdd 0 loopfilter\n"
+    text += "xota vrep pin vctl stage1 iota vdd 0 ota\n"
+    text += "xlf vdet vrep pin vctl stage1 pre en vcm isec1 iota vdd 0 loopfilter\n"
     text += "vpre pre 0 0\n"
     text += "cgates vctl 0 120f $ VCTL gates of four sections and their wire\n"
     if mode == "ac":
@@ -291,7 +291,8 @@ def table_phase_margin(freq, kc, growth_slope, amp_mv):
 def kick_deck(header, netlist):
     text = "kick: PRE length after enable\n" + header_lines(header, netlist)
     text += "vdd vdd 0 {vdd}\nven ensrc 0 pwl(0 0 10u 0 10.01u {vdd})\nren ensrc en 1k\n"
-    text += "xkick en zk pre vdd 0 kick\nvzk zk 0 0.9\n"
+    text += "xkick en pre zp zn zp zn zp zn zp zn iota vdd 0 kick\nvzp zp 0 0.9\nrzn zp zn 1meg\n"
+    text += "iota iota 0 1u\nxmiota iota iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
     text += ".control\nset num_threads=1\nsave v(pre) v(en)\ntran 50n 150u\n"
     text += "meas tran t_rise when v(pre)=0.9 rise=1\nmeas tran t_fall when v(pre)=0.9 fall=1\n"
     text += "echo \"KICK $&t_rise $&t_fall\"\n.endc\n.end\n"
