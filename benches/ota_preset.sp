@@ -1,33 +1,48 @@
-Miller OTA loop gain in the preset configuration, following VREP with the capacitor on the preset level
-.option num_threads=1
+Miller OTA loop gain as the preset follower, between the detector's outputs and four sections on VCTL
+.include ../cells/ring.sp
 
-* SUPPLY AND BIAS
+.include iref.sp
+
+.param tracking=0
+
+* SUPPLY, ENABLE AND PRESET
 vdd vdd 0 {vdd}
-iota iota 0 1u
-ivcm 0 vcm 1u
-xrvcm vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=401 $ VCM as IREF x R, as in the dac
-vrep inp 0 0.435
-vdet vdet 0 0.38
+ven en 0 {vdd}
 vpre pre 0 {vdd}
-isec isec 0 0.22u
-xms isec isec vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BIAS AND DAC, code 64
+xdac vdd 0 0 0 0 0 0 en iref isec1 isec2 isec3 isec4
++ ifix1 ifix2 ifix3 ifix4 idet iota islc vcm vsetap vsetbp vsetbn vsetan vdd 0 dac
+
+* DETECTOR AT BALANCE
+* VREP and VDET come from the detector itself, because its load resistors, 2.2 pF capacitors and
+* the shunt between them set the impedance at the OTA's inputs. Its ring inputs sit on the
+* replicas' setpoint taps, so VDET equals VREP.
+xdet vsetap vsetan vsetap vsetan vsetbp vsetbn vsetbp vsetbn vsetap vsetbp vsetbn vsetan
++ idet vdet vrep vdd 0 peakdet
 
 * LOOP BREAK AT THE OTA'S INVERTING INPUT
+* PIN also reaches VREP through the loop filter's input resistor and the detector's shunt, a
+* positive path of about 0.06 that the break leaves closed. At low frequency the return ratio is
+* therefore near -18 (25 dB at 180 degrees) rather than the OTA's gain, so the margin is read as
+* the phase of -T at the crossing, between -180 and 180 degrees.
 lbreak pin inn 1e6
 cbreak inn ac 1
 vac ac 0 dc 0 ac 1
-xdut inp inn out iota vdd 0 ota
-xrdet vdet pi_d 0 sky130_fd_pr__res_high_po w=0.35 l=800 $ detector load
-xlf pi_d pin out pre vcm isec iota vdd 0 loopfilter
-cgates out 0 80f $ est. wire load, VCTL gates of four sections
+xdut vrep inn vctl iota vdd 0 ota
+xlf vdet pin vctl pre vcm isec1 iota vdd 0 loopfilter
 
-* The OTA has a second operating point with its output high and the mirror off.
-* Start the operating point at the working one.
-.nodeset v(pin)=0.435 v(inn)=0.435 v(xlf.pz)=0.5
+* VCTL LOADS
+* VCTL drives the steering pair of every section, so the ring itself is the load here, with the
+* core's wire estimates in place of a lumped gate capacitance.
+xring out1p out1n out2p out2n out3p out3n out4p out4n z1p vctl vcm
++ isec1 isec2 isec3 isec4 ifix1 ifix2 ifix3 ifix4 vdd 0 ring
+cw_vctl vctl 0 40f
+cw_vcm vcm 0 40f
 
 .control
 set num_threads=1
-save v(pin) v(inn) v(out) v(xlf.vpre) v(vcm) v(xlf.pz)
+save v(pin) v(inn) v(xlf.vpre) v(vcm) v(xlf.pz)
 op
 let vpre_mv = 1000*(v(xlf.vpre) - v(vcm))
 let pz_v = v(xlf.pz)
@@ -36,7 +51,7 @@ echo "pz_v = $&pz_v"
 ac dec 20 1 100meg
 let gain = -v(pin)/v(inn)
 let mag = db(gain)
-let phs = 180/pi*cph(gain)
+let phs = 180/pi*ph(-gain) - 180
 meas ac dc_gain_db find mag at=1
 meas ac ugf when mag=0
 meas ac ph_ugf find phs when mag=0
