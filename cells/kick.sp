@@ -33,7 +33,7 @@ XMW1 LATEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * so the kick charge follows CW and the stack ratio more than the corner.
 XMW2 LATEB DONE WS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMW5 WS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCW LATEB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 220 fF, kick charge for about 60 mV on the ring
+XCW LATEB VSS sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ 300 fF, sets the kick's charge
 XMW3 LATE LATEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMW4 LATE LATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -56,7 +56,16 @@ XMH3P Z3P DONE Z3N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMH4N Z4P DONEB Z4N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH4P Z4P DONE Z4N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* KICK SINK
+* KICK SINKS
+* The kick draws charge from z1+, z2+ and z4- in the ratio 1 : 2/3 : 2/3, near cos(0), cos(45) and
+* cos(135) degrees, so it puts the ring into its -45 degree mode at one instant. A kick on z1+ alone
+* put half its energy into the -135 degree mode, whose decay showed as an envelope of 111 mV at ss.
 XMK1 Z1P FIRE KS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, as the pulse delay's stack
 XMK2 KS1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK3 Z2P FIRE KS2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ three in series, 2/3 of the current
+XMK4 KS2 VDD KS3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK5 KS3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK6 Z4N FIRE KS4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK7 KS4 VDD KS5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK8 KS5 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

@@ -1,7 +1,7 @@
 .subckt loopfilter VDET VREP PIN VCTL STAGE1 PRE EN VCM ISEC IOTA VDD VSS
 
 * PI NETWORK
-XRIN VDET PIN VSS sky130_fd_pr__res_high_po w=0.35 l=4170 $ 4.5 MOhm, scaled with the detector slope
+XRIN VDET PIN VSS sky130_fd_pr__res_high_po w=0.35 l=3336 $ 3.6 MOhm, scaled with the detector slope, fast enough for the start at ff and high codes
 XRZ VCTL PZ VSS sky130_fd_pr__res_high_po w=0.35 l=5000 $ 5 MOhm, zero at 3.2 kHz with 10 pF
 XCZ VCTL PZ sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, cancels the pole of the OTA's input gates on PIN
 XCI1 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF in two, the integral path that ends the start-up overshoot
@@ -18,17 +18,18 @@ XMPN PZ PRE VPRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 XMPP PZ PREB VPRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRESET LEVEL
-* VP is 2 uA into 205 kOhm, which tracks VCM (1 uA into 400 kOhm) and sits about 10 mV above it.
-* The proportional step at release adds the rest, so the preset is set near the VCTL that mid code
-* needs at tt, and the start overshoots less at high codes. An nfet follower buffers it against the capacitor's charging
+* VP is 2 uA into 185 kOhm, which tracks VCM (1 uA into 400 kOhm) and sits about 30 mV below it.
+* The proportional step at release adds to it while the amplitude is still low. A higher preset
+* overshot at ff and high codes, where VCTL settles near -110 mV, and a lower one slowed the start
+* at ss, 85 C and code 0, where it settles near +80 mV. An nfet follower buffers it against the capacitor's charging
 * current, and the diode XMVD above VP cancels the follower's gate-source drop. All of it
 * draws current only while PRE is high.
 XMV1 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV2 PV1 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVS VG PREB PV1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PRE gate, wide for little drop
 XMVD VG VG VP VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, 20 kOhm at 2 uA
-XRV1 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=410
-XRV2 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=410
+XRV1 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=370
+XRV2 VP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=370
 XMVF VDD VG VF VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMVD at the same 2 uA
 XRVF VF VPRE VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, keeps the OTA follower stable against 10 pF and the detector's pole on VREP
 XMW1 PV2 IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -490,3 +490,57 @@ THD rose with the larger detector pairs
    detector change. A lightly degenerated pair nearly switches at 100 mV,
    so its gate charge on w is strongly nonlinear, and the followers pass
    that current on. The pairs are back at 128 um2 and 40 kOhm.
+
+Start-up and EN low
+-------------------
+
+Figures in this part come from ``signoff sim`` development runs of the
+``ring`` bench on scratch copies of the working tree, one corner and code at
+a time, with the sections extracted and every other block on its schematic.
+A copy of the deck saved VCTL, PIN, PZ, VDET, VREP and PRE beside the
+outputs. The overshoot is ``ringmeas.py``'s highest envelope from enable.
+
+Hot crossing's ring run stalled before enable
+   While EN was low, the bit lines of the DAC bits that were off had no path
+   to either rail, and the bias lines into the blocks' diodes were held only
+   by leakage. At ss, 85 C with R and C high, CODE6 switched at 1 us and the
+   time step stuck at 0.26 ns, so the 0.76 ms run took 18.5 minutes and hit
+   signoff's limit in the mismatch sweep. Every bit line is now pulled to VSS
+   and every bias line to VDD while EN is low. The same run finished in about
+   6 minutes with 95.29 kHz, 116.25 mV and 0.55% THD, the figures that a run
+   with a shunt conductance on every node had given.
+
+Integrator limiter leaked into PIN
+   A pfet from VCTL into PIN, on the upper clamp's gate at a fifth of the
+   clamp device, was tried as a feedback limiter. The clamp device runs in
+   moderate inversion two diode drops below the steering replica, so at ss,
+   85 C and code 0 the limiter carried 8 nA at VCTL = VCM + 73 mV, far
+   inside the clamp. VDET settled 36 mV below VREP and the amplitude fell
+   from 115.5 to 89.0 mV. It was removed. The integrator is now held by a
+   switch from PIN to VREP, which sees only the OTA's offset in normal
+   operation.
+
+The ring started from its own bias coming up
+   With every line defined while EN is low, the first 15 us after EN swung
+   the outputs by 80 to 130 mV differential at ss, 85 C and code 0, so the
+   start was set by that imbalance and the kick landed on a ring that was
+   already running. Counted from enable, the envelope reached 148 mV. Every
+   section's z+ is now tied to its z- until PRE ends, and the ring starts
+   from the kick alone.
+
+Kick too small for a held ring
+   After the hold, the kick alone gave about 8 mV at ss, 85 C and code 0.
+   VCTL sat on the upper clamp for 280 us, PIN drifted 68 mV below VREP, and
+   the amplitude overshot to 135 mV with 339 us to settle. The kick's charge
+   is now eight times larger (220 fF on the pulse delay and a sink stack of
+   two), and PIN is held at VREP while the clamp has the OTA's output, so PIN
+   stayed within 1.2 mV of VREP. The start then took 212 us with 126 mV.
+
+Preset not finished at ff
+   The stack of long pfets ended PRE 17 us after EN at ff, while VREP was
+   still rising, and the integrator was let go 100 to 130 mV from its
+   preset. With the reset while EN is low the OTA also had to slew the
+   integrator from VSS. At ff and code 127 the start overshot to 205 to
+   223 mV. PRE is now timed by a copy of the OTA's bias into 1.4 pF, about
+   25 us at ss, 85 C and longer at ff, and the preset settles. The same run
+   gave 141 mV.
