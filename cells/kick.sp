@@ -11,7 +11,7 @@ XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * ff, while VREP was still rising.
 XMDC DLY IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 50 nA, off while EN is low
 XMDR DLY ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ about 1.4 pF
+XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ about 2.2 pF
 
 * The strong pfet puts the trip near VDD - |Vtp|, so PRE is longest at ff and high supply.
 * The long nfet limits the shoot-through while the ramp crosses.

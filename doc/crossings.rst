@@ -321,8 +321,8 @@ Misses and margins
 - Settle at ss_hot and code 0 is 204 us, 4 us over the 200 us limit. The
   ring runs at 37 kHz there, and the loop's settling is counted in ring
   cycles more than in time. The trimmed part at ss_hot runs near code 70,
-  and mid code settles in 120 us. The case is listed on its own line in
-  ``signoff/pending`` (``crossing_settle_code0``).
+  and mid code settles in 120 us. The case was listed in ``signoff/pending``
+  then, and the start-up work below closed it.
 - The amplitude at the passives-against-transistors crossings is 80.5 and
   119.8 mV, inside 80 to 120 mV by less than 0.5 mV. The setpoint resistor
   alone moves -17.4% and +18.0% there (a development run of the resistor
@@ -334,8 +334,8 @@ Misses and margins
   -40 C. Which of them dominates is not shown by a run yet. THD
   falls under 2% from code 16 up (1.96%), and 100 kHz at ss needs a code
   near 40 (1.3 to 1.5%). Code 0 stays under 2% at ss_hot (1.46%) and
-  ff_cold (1.62%). The case is listed in ``signoff/pending``
-  (``crossing_thd_low_code``).
+  ff_cold (1.62%). The case was listed in ``signoff/pending`` then, and
+  the folded-cascode change below closed it (1.47% at ss and code 0).
 - The 1% THD stretch is missed at several crossings, as it is at ss.
 
 Rerun after the loop changes
@@ -550,8 +550,9 @@ the last 0.3 ms like the ring bench.
      - 1.33
      - 144
 
-Settle at ss_hot and code 0 is worse than before (361 us against
-203.6 us), and in the 0.76 ms record the amplitude is still falling
+Settle at ss_hot and code 0 in the 1.4 ms scratch record is worse than in
+the 0.76 ms ring bench on commit 77c451e (361 us against 203.6 us), and in
+the 0.76 ms record of this commit the amplitude is still falling
 from an overshoot of 144 mV. Probes of the first 150 us (a scratch copy
 of the deck on commits 990719d and 36392a2) show why. The ring is not
 started by the kick but by the sections' own imbalance as their bias
@@ -562,8 +563,8 @@ power-up seed had grown to about 25 mV when PRE fell, and after it to
 about 10 mV, so the ring reaches its amplitude later and VCTL winds up
 further. Changes of the loss pair and of the cross-coupled stack that
 raise the ceiling ring gain above its old value at this corner did not
-restore the seed (304 and 317 us in the 0.76 ms record). The case stays
-listed in ``signoff/pending``.
+restore the seed (304 and 317 us in the 0.76 ms record). The start-up
+work below closed the case.
 
 Mismatch at four crossings, with both uses of IREF
 --------------------------------------------------

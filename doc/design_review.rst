@@ -327,3 +327,87 @@ every other block from its schematic.
      - The ring bench prints the mean of the eight pins (``out_cm_mv``),
        and the datasheet gives the range from runs.
      - ``ring`` bench at every corner and crossing.
+
+Review of the margins work
+--------------------------
+
+The margins work was run again at the crossings and code extremes, and its
+netlists were read again. Cases O4 and O5 belong to the amplitude accuracy
+work and stay open in ``signoff/pending`` under ``amplitude_mismatch`` and
+``thd_trimmed``. The figures for the fixes below come from ``signoff run
+signoff/dunring.toml`` in ``.ci/run`` on a clean clone of commit 5358891
+(tt, ss and ff) and from the crossing runs recorded in ``doc/crossings.rst``.
+The section is simulated from its extracted layout and every other block
+from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - At ss, 85 C with R and C high and mid code, the ring run crawled at a
+       0.26 ns step from 1 us, when CODE6 switched with EN still low, and
+       took 18.5 minutes. The DAC's bit lines and the bias lines into the
+       blocks' diodes were held only by leakage.
+     - blocks function at the crossing
+     - Every bit line pulled to VSS and every bias line to VDD while EN is
+       low, in the DAC. The integrator's plates and VCTL are pulled to VSS
+       and every section's z+ is tied to its z-. The same run finishes in
+       about 6 minutes with 95.29 kHz, 116.25 mV and 0.55% THD.
+     - Ring runs at every crossing at codes 0, 64 and 127 (rows
+       ``crossing_function``, ``crossing_settle`` and ``crossing_overshoot``
+       in ``crossings/crossings.toml``); EN-low supply current printed at
+       tt, ss and ff (row ``idd_en_low``, bench ``enlow``).
+   * - O2
+     - At ss, 85 C, R and C high and code 0, the ring grew from its own
+       power-up imbalance during PRE, the kick landed against it, and VCTL
+       sat on its clamp for 330 us while the integrator charged on, so the
+       amplitude overshot to 140 mV and settled in 361 us.
+     - blocks settle at the crossing
+     - The ring is held at zero until PRE ends and then kicked into its
+       -45 degree mode from z1+, z2+ and z4-. While the upper clamp has the
+       OTA's output, a switch ties PIN to VREP, so the integrator holds. PRE
+       is timed from the OTA's bias, the preset sits at VCM - 30 mV, and the
+       integrator's input resistor is 3.6 MOhm for a faster start.
+     - Row ``crossing_settle`` and ``crossing_overshoot`` at ``ss_hot``,
+       code 0; rows ``start_overshoot`` (codes 0 and 127) and ``settle`` at
+       tt, ss and ff.
+   * - O3
+     - EN high at 10 us, low at 400 us and high again at 420 us peaked at
+       174.1 mV at ff, and settled 228 us after the second rise.
+     - risks the standby mode
+     - The integrator and VCTL are reset and the ring tied while EN is low,
+       so every wake repeats the cold start. The restart bench peaks at
+       98.3, 107.2 and 101.4 mV over both starts and settles 66.7, 99.6 and
+       33.2 us after the second rise at tt, ss and ff.
+     - Bench ``restart`` (EN low for 20 us once the ring has settled), rows
+       ``restart_overshoot`` (120 mV) and ``restart_settle`` (200 us) at
+       tt, ss and ff.
+   * - O6
+     - The OTA preset bench drove VREP and VDET from ideal sources with
+       80 fF on VCTL. Loaded as in the circuit, the margin at ff was 51.9
+       degrees, because VREP's own pole near 45 kHz lies below the
+       crossing.
+     - risks ota_preset_pm
+     - The bench now takes VREP and VDET from the detector at balance and
+       loads VCTL with the ring's four sections. 200 kOhm at the preset
+       capacitor's far plate (XRVF) gives 67.7, 83.2 and 58.3 degrees at
+       tt, ss and ff, and at least 58.3 degrees at the crossings.
+     - Row ``ota_preset_pm`` at tt, ss and ff on the loaded bench; the same
+       bench at the five crossings.
+   * - O7
+     - From enable at the code ends, the envelope peaked at 209.6 mV at ff,
+       -40 C and code 127, and settled in 268 us at ss, -40 C with R and C
+       low and code 0, and in 589 us at ss, 85 C and code 0.
+     - risks settle
+     - As for O2. At ff and code 127 the preset had not settled when PRE
+       fell 17 us after EN, so PRE now lasts until VREP has settled, and the
+       preset sits lower. ``start_overshoot`` is 116.2 mV at ff and code 127
+       and at most 107.1 mV elsewhere at tt, ss and ff.
+     - Rows ``start_overshoot`` at tt, ss and ff; ``crossing_settle`` and
+       ``crossing_overshoot`` at every crossing and code.

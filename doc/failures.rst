@@ -289,9 +289,11 @@ Slower start at ss, 85 C and code 0 after the cascode change
    The ring starts from the sections' imbalance as their bias comes up
    under PRE, not from the kick, which fires 48 us after enable into a
    running ring. The seed at PRE fall dropped from about 25 to 10 mV.
-   Raising the ceiling ring gain above its old value did not help, so
-   the fix belongs to the start-up sequence. It is listed in
-   ``signoff/pending`` (``crossings:spec:settle``).
+   Raising the ceiling ring gain above its old value did not help. The
+   later probes of the start-up work found two causes beside the sequence:
+   VCTL sat on its clamp while the integrator charged on, and the kick
+   landed against the ring that PRE had started. Both are mended (entries
+   under Start-up and EN low).
 
 Phase spacing stretch missed at ss after the cascode change
    Each current unit that lands on z adds its mismatch to the section's
@@ -541,6 +543,10 @@ Preset not finished at ff
    still rising, and the integrator was let go 100 to 130 mV from its
    preset. With the reset while EN is low the OTA also had to slew the
    integrator from VSS. At ff and code 127 the start overshot to 205 to
-   223 mV. PRE is now timed by a copy of the OTA's bias into 1.4 pF, about
-   25 us at ss, 85 C and longer at ff, and the preset settles. The same run
-   gave 141 mV.
+   223 mV. PRE is now timed by a copy of the OTA's bias, and the same run
+   gave 141 mV with 1.4 pF. At ff, 85 C and 1.62 V the low supply shortened
+   PRE to 16 us again, and code 127 overshot to 155 mV. With 2.2 pF it
+   gave 112 mV, while the start at ss, 85 C and code 0 took 203 us instead
+   of 176 us, because the ring starts later there (crossing runs with
+   ``signoff sim crossings/crossings.toml ring``, listed in
+   ``doc/crossings.rst``).

@@ -24,7 +24,7 @@ frequency.
                                                                                       v
                         VCTL (negative conductance of every section) <-- ota with loopfilter:
                                                                          PI network, preset, clamps
- EN --> kick: PRE to the preset, then one current pulse from z1+
+ EN --> kick: every z+ tied to its z- and the integrator preset during PRE, then one kick into the -45 degree mode
  out4 --> slicer --> SLICE
 ```
 
@@ -32,12 +32,12 @@ frequency.
 |---|---|---|
 | Ring section | `cells/vdba.sp`, drawn by `layout/vdba.tcl` | Two lvt PMOS pairs into a folded cascode, 2 pF MIM coupling capacitors from each input to the opposite z node, NMOS followers to w with fixed and code-scaled sinks, CMFB with common-mode bypass capacitors, a loss pair and a VCTL-steered cross-coupled pair, every tail a unit of ISEC |
 | Ring | `cells/ring.sp` | Four sections and the crossed closing wire |
-| Bias and DAC | `cells/dac.sp` (written by `cells/dac.py`) | IREF mirrors, the 7-bit binary-weighted DAC over 24 LSB, the res_high_po string for VCM and the four setpoint taps |
+| Bias and DAC | `cells/dac.sp` (written by `cells/dac.py`) | IREF mirrors, the 7-bit binary-weighted DAC over 24 LSB, the res_high_po string for VCM and the four setpoint taps; while EN is low every bias line is pulled to VDD and every bit line to VSS |
 | Detector | `cells/peakdet.sp` | A degenerated PMOS pair per output into resistor loads, then a shared-tail squarer that compares the four outputs with four replica pairs driven as the ring's outputs stand at one instant |
-| OTA | `cells/ota.sp` | Two-stage Miller OTA, the integrator of the amplitude loop |
-| Loop filter | `cells/loopfilter.sp` | PI network, the preset with its own buffered level, an upper VCTL clamp that copies the steering pair, and a lower clamp |
+| OTA | `cells/ota.sp` | Two-stage Miller OTA, the integrator of the amplitude loop; its first stage's output goes to the loop filter's hold |
+| Loop filter | `cells/loopfilter.sp` | PI network, the preset with its own buffered level, an upper VCTL clamp that copies the steering pair, a lower clamp, a switch that holds the integrator while the upper clamp has the OTA's output, and a reset of the integrator and VCTL while EN is low |
 | Slicer | `cells/slicer.sp` | Continuous-time comparator with about 10 mV of hysteresis on out4 |
-| Kick | `cells/kick.sp` | PRE pulse after EN, then a short current pulse from z1+ |
+| Kick | `cells/kick.sp` | PRE after EN, timed from the OTA's bias, with every section's z+ tied to its z- until it ends, then a short current pulse from z1+, z2+ and z4- in the ring's -45 degree pattern |
 | Core | `cells/dunring_core.sp` | All of the above |
 | Top level | `cells/dunring.sp` | The core and the trim logic, which ngspice runs in Icarus through d_cosim, with sky130_fd_sc_hd buffers on every logic input and output |
 
@@ -75,40 +75,70 @@ own row amplitude_tracking holds the second within 90 to 110 mV. The
 datasheet gives both uses' figures over corners and crossings, so that an
 integrator can choose.
 
+## Start-up and EN low
+
+While EN is low every bias line into the blocks is pulled to VDD and every
+DAC bit line to VSS, so no mirror is left with its gate on a node that only
+leakage holds. The integrator's plates and VCTL are pulled to VSS, the kick's
+delay capacitor is discharged, and every section's z+ is tied to its z-. The
+supply current is then leakage (row idd_en_low, printed at tt, ss and ff).
+
+When EN rises the sequence is the same after any time low, so every wake is
+a cold start:
+
+- PRE rises at once and lasts until a copy of the OTA's bias (about 50 nA)
+  has charged 2.2 pF past VDD - |Vtp| (the preset bench prints its length as tpre_us). During PRE the
+  OTA follows VREP, the integrator's far plate sits on the preset level
+  (VCM - 30 mV), and the sections stay tied, so the ring cannot start from
+  the imbalance of its own bias coming up.
+- When PRE falls, the ties open and the kick draws a short pulse of charge
+  from z1+, z2+ and z4- in the ratio 1 : 2/3 : 2/3. That is the -45 degree
+  mode at one instant, so the ring starts in its wanted mode at some tens of
+  mV.
+- The loop then raises VCTL while the amplitude is low. If the upper clamp
+  takes the OTA's output, the OTA's first stage falls and a switch ties PIN
+  to VREP, so the integrator holds what it has and leaves the clamp as soon
+  as the amplitude arrives. In normal operation PIN equals VREP and the
+  switch carries no current.
+
+The own rows start_overshoot (codes 0 and 127), restart_overshoot and
+restart_settle (EN low for 20 us once the ring has settled) bound the
+highest envelope of any output at 120 mV and the second start at 200 us.
+
 ## Results
 
-Every figure below comes from `signoff run` on `signoff/dunring.toml` and
-`signoff/vdba.toml` on a clean clone of commit 90b09bc. `.ci/run` on a
-clean clone of commit b3ab015, which changes only documents and the
-Makefile's list of benches, gave the same figures for every row, with
-SIGNOFF OPEN for `signoff/dunring.toml` (only the two rows listed in
-`signoff/pending` fail) and SIGNOFF PASS for `signoff/vdba.toml`. Every row of the
-specification is met. The datasheet (`doc/datasheet.rst`) holds the same
-figures for every row, with the netlist each one comes from and its plots.
-The ring rows run the whole circuit, `dunring`, with the trim logic in
-Icarus through d_cosim, TRIM low and CODE_IN at mid code (64), from enable
-for 0.76 ms at each corner: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and
-C) and ff (1.98 V, 85 C, low R and C). Its four sections are the drawn
-section's extracted netlist (capacitance only), and every other block is
-simulated from its schematic. Rows with samples take ten fixed-seed
-mismatch samples at each corner. signoff's own report says "on the
-schematic" for the whole-circuit rows because most of their blocks are
+Every figure below comes from `signoff run` on `signoff/dunring.toml`, run
+by `.ci/run` on a clean clone of commit 5358891 with an empty HOME, and
+from `signoff run signoff/vdba.toml` on the same clone. The dunring run
+failed only on a pending line for `ota_preset_pm`, which the loaded bench
+now meets, and that line was then removed; its other misses are the two
+rows listed in `signoff/pending`. `signoff/vdba.toml` gave SIGNOFF PASS.
+Every row of the specification is met. The datasheet (`doc/datasheet.rst`)
+holds the same figures for every row, with the netlist each one comes from
+and its plots. The ring rows run the whole circuit, `dunring`, with the trim
+logic in Icarus through d_cosim, TRIM low and CODE_IN at mid code (64),
+from enable for 0.76 ms at each corner: tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Its four sections
+are the drawn section's extracted netlist (capacitance only), and every
+other block is simulated from its schematic. Rows with samples take ten
+fixed-seed mismatch samples at each corner. signoff's own report says "on
+the schematic" for the whole-circuit rows because most of their blocks are
 schematics.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
 | Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 | ring |
-| Supply current (idd) | at most 65 uA, tt only | 59.0 uA | | | ring |
+| Supply current (idd) | at most 65 uA, tt only | 58.8 uA | | | ring |
 | Frequency at mid code (f_mid) | 80 to 180 kHz | 115.3 kHz | 124.2 kHz | 112.8 kHz | ring |
-| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.80 deg | 0.99 deg | 0.71 deg | ring |
-| THD of each output (thd) | at most 2% | 0.73% | 1.00% | 0.60% | ring |
-| Amplitude (amplitude) | 80 to 120 mV | 99.8 mV | 107.8 mV | 88.4 mV | ring |
-| Enable to 90% of amplitude (settle) | at most 200 us | 81 us | 98 us | 38 us | ring |
-| Miller OTA phase margin (ota_pm) | at least 55 deg | 75.4 deg | 95.5 deg | 63.1 deg | schematic |
-| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 61.7 deg | 53.9 deg | 61.2 deg | model |
-| Frequency after the trim search (trim) | 98 to 102 kHz | 100.5 kHz | 100.4 kHz | 99.5 kHz | model |
-| Ring at the code found (code_transfer) | 95 to 105 kHz | 99.8 kHz | 99.1 kHz | 98.7 kHz | ring |
-| Model against ring, mid code and code found (model_agreement) | at most 3% | 0.62% | 1.32% | 0.82% | model and ring |
+| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.62 deg | 0.77 deg | 0.55 deg | ring |
+| THD of each output (thd) | at most 2% | 0.73% | 1.00% (0.995%) | 0.60% | ring |
+| Amplitude (amplitude) | 80 to 120 mV | 99.6 mV | 107.6 mV | 88.4 mV | ring |
+| Enable to 90% of amplitude (settle) | at most 200 us | 60 us | 97 us | 34 us | ring |
+| Miller OTA phase margin (ota_pm) | at least 55 deg | 71.8 deg | 91.1 deg | 59.7 deg | schematic |
+| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.2 deg | 50.5 deg | 60.9 deg | model |
+| Frequency after the trim search (trim) | 98 to 102 kHz | 100.5 kHz | 100.4 kHz | 100.5 kHz | model |
+| Ring at the code found (code_transfer) | 95 to 105 kHz | 99.8 kHz | 99.1 kHz | 99.6 kHz | ring |
+| Model against ring, mid code and code found (model_agreement) | at most 3% | 0.64% | 1.33% | 0.83% | model and ring |
 | CMFB phase margin (cmfb_pm) | at least 45 deg | 58.6 deg | 59.1 deg | 57.3 deg | extracted section |
 | Trim logic testbench failures (logic_bench) | 0 | 0 | | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
@@ -116,22 +146,27 @@ schematics.
 | Slack, slow and fast Liberty, 5% derate (slack_slow, slack_fast) | at least 0 ns | 0.164 ns, 0.124 ns | | | gates |
 | Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 115.9 kHz | 129.1 kHz | 111.9 kHz | extracted section |
 | Area of the drawn section (area) | reported | 29,414 um2 (358.3 x 82.1 um) | | | layout |
-| THD, stretch | at most 1% | 0.73% | 1.00% (0.998%) | 0.60% | ring |
-| Phase spacing, stretch | at most 1 deg | 0.80 deg | 0.99 deg | 0.71 deg | ring |
+| THD, stretch | at most 1% | 0.73% | 1.00% (0.995%) | 0.60% | ring |
+| Phase spacing, stretch | at most 1 deg | 0.62 deg | 0.77 deg | 0.55 deg | ring |
 
 The trim search on the model lands within 0.5% of 100 kHz at every
-corner, and the ring on transistors runs within 1.3% of 100 kHz at the code
+corner, and the ring on transistors runs within 1% of 100 kHz at the code
 found. The project's own rows, from its design review, are in the
-datasheet. The margins work tightened three of them, and two are missed
-and listed in `signoff/pending`:
+datasheet. Two are missed and listed in `signoff/pending`:
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| THD with mismatch (thd_mismatch) | at most 1.5% | 0.79% | 1.21% | 0.66% |
-| THD at the code found (thd_trimmed) | at most 1% | 0.79% | 1.10%, missed | 0.64% |
-| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 95.6 to 104.3 mV | 104.1 to 111.8 mV | 81.9 to 94.7 mV, missed |
-| Amplitude with a bias generator's IREF (amplitude_tracking) | 90 to 110 mV | 97.5 mV | 95.9 mV | 97.8 mV |
-| Loaded section against the ring, codes 0, 64, 127 (section_loaded_f) | at most 2% | | 0.04%, 0.15%, 0.21% | |
+| THD with mismatch (thd_mismatch) | at most 1.5% | 0.80% | 1.08% | 0.65% |
+| THD at the code found (thd_trimmed) | at most 1% | 0.79% | 1.095%, missed | 0.64% |
+| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 96.7 to 101.9 mV | 105.4 to 109.8 mV | 83.5 to 91.5 mV, missed |
+| Amplitude with a bias generator's IREF (amplitude_tracking) | 90 to 110 mV | 97.3 mV | 95.6 mV | 97.8 mV |
+| Settle with mismatch (settle_mismatch) | at most 200 us | 79 us | 111 us | 36 us |
+| Highest envelope from enable, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.0 mV | 107.1 mV | 116.2 mV |
+| Highest envelope over a start and a restart after 20 us low (restart_overshoot) | at most 120 mV | 98.3 mV | 107.2 mV | 101.4 mV |
+| Second enable to 90% of amplitude (restart_settle) | at most 200 us | 67 us | 100 us | 33 us |
+| OTA preset follower, detector and ring as loads (ota_preset_pm) | at least 55 deg | 67.7 deg | 83.2 deg | 58.3 deg |
+| Supply with EN low, logic pins static (idd_en_low) | printed | 1.1 nA | 4.0 nA | 8.6 nA |
+| Loaded section against the ring, codes 0, 64, 127 (section_loaded_f) | at most 2% | | 0.07% to 0.22% | |
 
 The drawn section passes the kit's DRC decks (KLayout and Magic's full
 rules), matches its schematic in LVS (101 devices, 12 ports) and has a LEF
