@@ -680,3 +680,210 @@ found, and the case is listed in ``signoff/pending``.
 The outputs' common mode in the nominal runs is 0.31 V at ``ss_low_rc``,
 0.34 V at ``ff_cold`` and 0.48 V at ``ff_high_rc`` with the fixed IREF,
 and 0.37 to 0.40 V with the generator's.
+
+Start-up at the crossings
+-------------------------
+
+The start-up work (the ring held until PRE ends, a kick into the -45 degree
+mode, the integrator held on the clamp, PRE timed from the OTA's bias, and
+every line driven while EN is low) was run at every crossing at codes 0,
+64 and 127 with the fixed IREF. The table below comes from
+``signoff sim crossings/crossings.toml ring --corner
+ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at code=0,64,127 --at
+tracking=0 --samples 0`` on a clean clone of commit 5358891, with PRE timed
+on 1.4 pF. The whole circuit is simulated with the sections extracted and
+every other block on its schematic. The highest envelope is
+``ringmeas.py``'s ``overshoot_mv``, counted from enable, and settle is
+enable to 90% of the settled amplitude, held after. At ``ss_hot`` and mid
+code the run now finishes in about 6 minutes (review case O1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f (kHz)
+     - Amplitude (mV)
+     - THD (%)
+     - Settle (us)
+     - Highest envelope (mV)
+     - Outputs working
+   * - ``ss``
+     - 0
+     - 47.6
+     - 106.9 to 106.9
+     - 1.48
+     - 144
+     - 105.5
+     - 4
+   * - ``ss``
+     - 64
+     - 124.2
+     - 107.6 to 107.6
+     - 1.00
+     - 97
+     - 106.5
+     - 4
+   * - ``ss``
+     - 127
+     - 166.6
+     - 107.9 to 107.9
+     - 0.84
+     - 86
+     - 107.1
+     - 4
+   * - ``ss_hot``
+     - 0
+     - 37.2
+     - 115.5 to 115.5
+     - 0.99
+     - 176
+     - 115.3
+     - 4
+   * - ``ss_hot``
+     - 64
+     - 95.3
+     - 116.2 to 116.2
+     - 0.55
+     - 123
+     - 116.2
+     - 4
+   * - ``ss_hot``
+     - 127
+     - 135.1
+     - 116.4 to 116.4
+     - 0.41
+     - 120
+     - 116.2
+     - 4
+   * - ``ff_hot_low``
+     - 0
+     - 43.3
+     - 86.2 to 86.2
+     - 0.71
+     - 46
+     - 110.5
+     - 4
+   * - ``ff_hot_low``
+     - 64
+     - 110.9
+     - 87.4 to 87.4
+     - 0.58
+     - 30
+     - 141.4
+     - 4
+   * - ``ff_hot_low``
+     - 127
+     - 157.4
+     - 87.6 to 87.6
+     - 0.43
+     - 28
+     - 155.3
+     - 4
+   * - ``ff_cold``
+     - 0
+     - 59.2
+     - 82.7 to 82.7
+     - 1.33
+     - 107
+     - 82.2
+     - 4
+   * - ``ff_cold``
+     - 64
+     - 147.4
+     - 82.9 to 83.0
+     - 1.11
+     - 25
+     - 95.0
+     - 4
+   * - ``ff_cold``
+     - 127
+     - 208.7
+     - 83.2 to 83.2
+     - 0.93
+     - 24
+     - 105.3
+     - 4
+   * - ``ss_low_rc``
+     - 0
+     - 60.5
+     - 80.5 to 80.5
+     - 0.99
+     - 136
+     - 79.2
+     - 4
+   * - ``ss_low_rc``
+     - 64
+     - 156.3
+     - 80.6 to 80.7
+     - 0.97
+     - 50
+     - 80.3
+     - 4
+   * - ``ss_low_rc``
+     - 127
+     - 209.1
+     - 80.9 to 80.9
+     - 0.89
+     - 27
+     - 80.5
+     - 4
+   * - ``ff_high_rc``
+     - 0
+     - 36.2
+     - 117.2 to 117.2
+     - 1.33
+     - 102
+     - 116.9
+     - 4
+   * - ``ff_high_rc``
+     - 64
+     - 90.3
+     - 118.3 to 118.3
+     - 0.73
+     - 50
+     - 116.3
+     - 4
+   * - ``ff_high_rc``
+     - 127
+     - 127.9
+     - 118.6 to 118.6
+     - 0.49
+     - 46
+     - 118.1
+     - 4
+
+Every case oscillates with its four outputs in order and within 80 to
+120 mV. At ``ff_hot_low`` the preset had not settled when PRE fell, 16 us
+after enable at 1.62 V, and codes 64 and 127 overshot to 141.4 and
+155.3 mV. Commit 296a332 times PRE on 2.2 pF. Development runs of the same
+deck on scratch copies of that circuit, one case at a time, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, PRE on 2.2 pF
+     - Settle (us)
+     - Highest envelope (mV)
+   * - ``ff_hot_low``, code 127
+     - 40
+     - 112.0
+   * - ``ss_hot``, code 0
+     - 203
+     - 115.5
+   * - ``ss_low_rc``, code 0
+     - 140
+     - 80.5
+   * - ``ff``, code 0
+     - 187
+     - 88.6
+
+The longer PRE starts the ring later, so settle at ``ss_hot`` and code 0
+moves from 176 to 203 us, over the specification's 200 us. It is listed in
+``signoff/pending`` with both figures. The same sweep on a clean clone of
+commit 296a332 was started and stopped before it finished, to leave the
+machine to the CI run, so it is not recorded here.
+
+The mismatch runs at the crossings (``make crossings-mismatch``) were not
+run again on this circuit. The section on them above comes from commit
+90b09bc.

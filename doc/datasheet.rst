@@ -113,25 +113,25 @@ DAC, so the IP can be fed in two ways:
      - Generator: f at mid code (kHz)
      - Generator: output common mode (V)
    * - ``tt``
-     - 99.8
+     - 99.6
      - 115.3
      - 0.40
-     - 97.5
+     - 97.3
      - 113.5
      - 0.39
    * - ``ss``
-     - 107.8
+     - 107.5
      - 124.2
      - 0.42
-     - 95.9
-     - 114.8
+     - 95.6
+     - 114.7
      - 0.37
    * - ``ff``
      - 88.4
      - 112.8
      - 0.36
      - 97.8
-     - 120.8
+     - 120.7
      - 0.40
    * - ``ss_low_rc``
      - 80.6
@@ -141,9 +141,9 @@ DAC, so the IP can be fed in two ways:
      - 173.6
      - 0.37
    * - ``ss_hot``
-     - not finished
-     -
-     -
+     - 116.2
+     - 95.3
+     - 0.45
      - 99.4
      - 84.2
      - 0.37
@@ -164,10 +164,11 @@ DAC, so the IP can be fed in two ways:
 
 The corners' figures come from the sign-off run of the ring bench
 (|run_table|), and the crossings' from ``make crossings-mismatch`` on
-commit 90b09bc (nominal runs, recorded in the note Crossings). Every figure
+commit 90b09bc (nominal runs, recorded in the note Crossings), except
+``ss_hot`` with the fixed IREF, which did not finish there and comes from
+the crossing sweep on commit 5358891 (note Crossings). Every figure
 is from the whole circuit with extracted sections and every other block on
-its schematic. At ``ss_hot`` with the fixed IREF the run did not finish
-within signoff's time limit for a run. With the generator's IREF the
+its schematic. With the generator's IREF the
 mid-code frequency reaches 79.4 kHz at ``ff_high_rc``, below the 80 kHz
 that the specification asks of the fixed IREF at its corners, and the trim
 search takes it to 100 kHz as at any other code.
@@ -187,9 +188,13 @@ Use
 ---
 
 Apply the supply, IREF and CLK32K, and release RST_N. With TRIM low the DAC
-takes CODE_IN. When EN rises the kick presets the amplitude loop and gives
-the ring a short current pulse, and the amplitude reaches 90% of its final
-value within 200 us. EN low removes all bias.
+takes CODE_IN. When EN rises the sections are held at zero while the
+amplitude loop is preset (PRE), and when PRE ends a short kick starts the
+ring in its -45 degree mode. The amplitude reaches 90% of its final value
+within 200 us, and no output's envelope passes 120 mV on the way. EN low
+removes all bias, ties the sections and resets the loop, so every rise of
+EN after any time low is the same cold start (bench ``restart``). With EN
+low the supply current is leakage only (row ``idd_en_low``).
 
 EN must rise after the supply is inside its range. The preset and kick act
 once, while the supply is still rising if EN is tied high. On a 1 ms supply
@@ -247,12 +252,12 @@ The table is written by ``doc/plots.py`` from the runs named under it.
 Supply current
 --------------
 
-The supply current is 59.0 uA at tt, 1.8 V and mid code (row ``idd``,
+The supply current is 58.8 uA at tt, 1.8 V and mid code (row ``idd``,
 |run_table|). It is the mean over the whole settled cycles of the ring
 bench, with every block enabled, the trim logic's kit buffers included, and
 the slicer driving a kit flip-flop. The specification bounds it at tt and
 1.8 V only. It follows the code, because every tail in the sections is a
-unit of the DAC's current: 34.3 uA at code 0 and 82.7 uA at code 127 at tt
+unit of the DAC's current: 34.4 uA at code 0 and 82.9 uA at code 127 at tt
 (|run_code|). At the codes that the trim search finds (39 to 48) it stays
 under the mid-code figure.
 
@@ -315,13 +320,14 @@ What was not run
 
 - Mismatch runs only at tt, ss and ff, with ten fixed-seed samples each.
 - The crossing corners (ss hot, ff cold, ff hot at low supply, and the
-  passives against the transistors) and the code extremes are run outside
-  CI, with each block's shortest bench and the whole core, and are recorded
-  in the note Crossings. The block benches there ran on an earlier
-  detector and OTA. The ring's code sweeps at ss, ss hot and ff cold ran on
-  the current section with the earlier detector and OTA, and the mismatch
-  runs at four crossings ran on this circuit, in part (see Crossings).
-  Settle at ss, 85 C and code 0 is missed there and stays open in
+  passives against the transistors) are run outside CI and recorded in the
+  note Crossings. On this circuit the whole circuit ran there at codes 0,
+  64 and 127 with the fixed IREF, and the ``ota``, ``ota_preset`` and
+  ``preset`` benches ran at the five crossings beyond ss, on commit
+  5358891, before PRE was lengthened. The section,
+  detector and CMFB benches there ran on earlier commits, and their blocks
+  are unchanged since. The mismatch runs at the crossings were not run
+  again on this circuit. The misses there stay open in
   ``signoff/pending``.
 - The full 33 ms trim search on transistors is a separate record (the
   trim_full bench of ``records/records.toml``, note Records outside CI).
@@ -333,8 +339,9 @@ What was not run
   percentage point.
 - The noise estimate was run at tt only. No phase noise or jitter of the
   ring was simulated.
-- The supply ramp with EN tied high and short EN pulses were run once, on
-  commit 990719d, and not repeated on this circuit.
+- The supply ramp with EN tied high was run once, on commit 990719d, and
+  not repeated on this circuit. A 20 us EN pulse low is the restart bench
+  in CI; shorter pulses were not run.
 - Only the ring section is drawn and extracted. Every other block is
   simulated from its schematic with estimated wire loads.
 - The trim logic runs as RTL in Icarus beside the transistors. Its gate

@@ -335,7 +335,7 @@ The margins work was run again at the crossings and code extremes, and its
 netlists were read again. Cases O4 and O5 belong to the amplitude accuracy
 work and stay open in ``signoff/pending`` under ``amplitude_mismatch`` and
 ``thd_trimmed``. The figures for the fixes below come from ``signoff run
-signoff/dunring.toml`` in ``.ci/run`` on a clean clone of commit 5358891
+signoff/dunring.toml`` in ``.ci/run`` on a clean clone of commit 296a332
 (tt, ss and ff) and from the crossing runs recorded in ``doc/crossings.rst``.
 The section is simulated from its extracted layout and every other block
 from its schematic.
@@ -373,7 +373,9 @@ from its schematic.
        -45 degree mode from z1+, z2+ and z4-. While the upper clamp has the
        OTA's output, a switch ties PIN to VREP, so the integrator holds. PRE
        is timed from the OTA's bias, the preset sits at VCM - 30 mV, and the
-       integrator's input resistor is 3.6 MOhm for a faster start.
+       integrator's input resistor is 3.6 MOhm for a faster start. The case
+       settles in 203 us (176 us with the shorter PRE that let ff, 85 C and
+       1.62 V overshoot), listed in ``signoff/pending``.
      - Row ``crossing_settle`` and ``crossing_overshoot`` at ``ss_hot``,
        code 0; rows ``start_overshoot`` (codes 0 and 127) and ``settle`` at
        tt, ss and ff.
@@ -383,8 +385,8 @@ from its schematic.
      - risks the standby mode
      - The integrator and VCTL are reset and the ring tied while EN is low,
        so every wake repeats the cold start. The restart bench peaks at
-       98.3, 107.2 and 101.4 mV over both starts and settles 66.7, 99.6 and
-       33.2 us after the second rise at tt, ss and ff.
+       99.5, 105.7 and 98.0 mV over both starts and settles 98, 141 and
+       44 us after the second rise at tt, ss and ff.
      - Bench ``restart`` (EN low for 20 us once the ring has settled), rows
        ``restart_overshoot`` (120 mV) and ``restart_settle`` (200 us) at
        tt, ss and ff.
@@ -407,7 +409,8 @@ from its schematic.
      - risks settle
      - As for O2. At ff and code 127 the preset had not settled when PRE
        fell 17 us after EN, so PRE now lasts until VREP has settled, and the
-       preset sits lower. ``start_overshoot`` is 116.2 mV at ff and code 127
-       and at most 107.1 mV elsewhere at tt, ss and ff.
+       preset sits lower. ``start_overshoot`` is 112.3 mV at ff and at most
+       106.5 mV at tt and ss. At ss, 85 C and code 0 the start takes 203 us,
+       which stays listed in ``signoff/pending``.
      - Rows ``start_overshoot`` at tt, ss and ff; ``crossing_settle`` and
        ``crossing_overshoot`` at every crossing and code.

@@ -550,3 +550,24 @@ Preset not finished at ff
    of 176 us, because the ring starts later there (crossing runs with
    ``signoff sim crossings/crossings.toml ring``, listed in
    ``doc/crossings.rst``).
+
+Kick on one node started the wrong mode too
+   A kick on z1+ alone puts half its energy into the -135 degree mode, which
+   decays within a few cycles. With twice the charge at ss and code 0, that
+   transient reached 111 mV on out2 right after the kick, and the start's
+   highest envelope read 120.7 mV. The kick now draws from z1+, z2+ and z4-
+   in the ratio 1 : 2/3 : 2/3, the -45 degree mode at one instant, and the
+   same case read 106 mV. A larger kick in the wanted mode slowed the start
+   at ss, 85 C, because the proportional step then raised VCTL less.
+
+Preset follower margin on its real loads
+   With VREP and VDET from the detector and the ring on VCTL, the OTA as the
+   preset follower had 51.9 degrees at ff (``ota_preset`` bench on the
+   ``ota-loaded`` branch), against 55.6 degrees on ideal sources. VREP's own
+   pole near 45 kHz lies below the 98 kHz crossing, and the input pair's
+   gate couples the tail swing into it. 200 kOhm in place of 100 kOhm at the
+   preset capacitor's far plate gives 58.3 degrees at ff (CI run of 296a332)
+   and at least 58.3 degrees at the crossings. Raising the OTA's
+   compensation resistor gave 58.1 degrees at ff but lifted a
+   high-frequency plateau of the unity-feedback loop at ss near 0 dB, so it
+   was not used.

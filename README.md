@@ -107,12 +107,13 @@ highest envelope of any output at 120 mV and the second start at 200 us.
 
 ## Results
 
-Every figure below comes from `signoff run` on `signoff/dunring.toml`, run
-by `.ci/run` on a clean clone of commit 5358891 with an empty HOME, and
-from `signoff run signoff/vdba.toml` on the same clone. The dunring run
-failed only on a pending line for `ota_preset_pm`, which the loaded bench
-now meets, and that line was then removed; its other misses are the two
-rows listed in `signoff/pending`. `signoff/vdba.toml` gave SIGNOFF PASS.
+Every figure below comes from `.ci/run` on a clean clone of commit 296a332
+with an empty HOME, which runs `signoff run` on `signoff/dunring.toml` and
+`signoff/vdba.toml`. It gave SIGNOFF OPEN for `signoff/dunring.toml`, where
+only the two rows listed in `signoff/pending` fail, and SIGNOFF PASS for
+`signoff/vdba.toml`. The run took 60 minutes on 8 cores, against the 30
+minutes that CI aims at, because the start-up rows add nine ring runs and
+other work ran on the machine beside it.
 Every row of the specification is met. The datasheet (`doc/datasheet.rst`)
 holds the same figures for every row, with the netlist each one comes from
 and its plots. The ring rows run the whole circuit, `dunring`, with the trim
@@ -131,11 +132,11 @@ schematics.
 | Supply current (idd) | at most 65 uA, tt only | 58.8 uA | | | ring |
 | Frequency at mid code (f_mid) | 80 to 180 kHz | 115.3 kHz | 124.2 kHz | 112.8 kHz | ring |
 | Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.62 deg | 0.77 deg | 0.55 deg | ring |
-| THD of each output (thd) | at most 2% | 0.73% | 1.00% (0.995%) | 0.60% | ring |
-| Amplitude (amplitude) | 80 to 120 mV | 99.6 mV | 107.6 mV | 88.4 mV | ring |
-| Enable to 90% of amplitude (settle) | at most 200 us | 60 us | 97 us | 34 us | ring |
+| THD of each output (thd) | at most 2% | 0.73% | 0.99% | 0.60% | ring |
+| Amplitude (amplitude) | 80 to 120 mV | 99.6 mV | 107.5 mV | 88.4 mV | ring |
+| Enable to 90% of amplitude (settle) | at most 200 us | 98 us | 141 us | 44 us | ring |
 | Miller OTA phase margin (ota_pm) | at least 55 deg | 71.8 deg | 91.1 deg | 59.7 deg | schematic |
-| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.2 deg | 50.5 deg | 60.9 deg | model |
+| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.1 deg | 50.5 deg | 60.9 deg | model |
 | Frequency after the trim search (trim) | 98 to 102 kHz | 100.5 kHz | 100.4 kHz | 100.5 kHz | model |
 | Ring at the code found (code_transfer) | 95 to 105 kHz | 99.8 kHz | 99.1 kHz | 99.6 kHz | ring |
 | Model against ring, mid code and code found (model_agreement) | at most 3% | 0.64% | 1.33% | 0.83% | model and ring |
@@ -146,7 +147,7 @@ schematics.
 | Slack, slow and fast Liberty, 5% derate (slack_slow, slack_fast) | at least 0 ns | 0.164 ns, 0.124 ns | | | gates |
 | Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 115.9 kHz | 129.1 kHz | 111.9 kHz | extracted section |
 | Area of the drawn section (area) | reported | 29,414 um2 (358.3 x 82.1 um) | | | layout |
-| THD, stretch | at most 1% | 0.73% | 1.00% (0.995%) | 0.60% | ring |
+| THD, stretch | at most 1% | 0.73% | 0.99% | 0.60% | ring |
 | Phase spacing, stretch | at most 1 deg | 0.62 deg | 0.77 deg | 0.55 deg | ring |
 
 The trim search on the model lands within 0.5% of 100 kHz at every
@@ -158,12 +159,12 @@ datasheet. Two are missed and listed in `signoff/pending`:
 |---|---|---|---|---|
 | THD with mismatch (thd_mismatch) | at most 1.5% | 0.80% | 1.08% | 0.65% |
 | THD at the code found (thd_trimmed) | at most 1% | 0.79% | 1.095%, missed | 0.64% |
-| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 96.7 to 101.9 mV | 105.4 to 109.8 mV | 83.5 to 91.5 mV, missed |
+| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 96.6 to 101.9 mV | 105.4 to 109.8 mV | 83.6 to 91.5 mV, missed |
 | Amplitude with a bias generator's IREF (amplitude_tracking) | 90 to 110 mV | 97.3 mV | 95.6 mV | 97.8 mV |
-| Settle with mismatch (settle_mismatch) | at most 200 us | 79 us | 111 us | 36 us |
-| Highest envelope from enable, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.0 mV | 107.1 mV | 116.2 mV |
-| Highest envelope over a start and a restart after 20 us low (restart_overshoot) | at most 120 mV | 98.3 mV | 107.2 mV | 101.4 mV |
-| Second enable to 90% of amplitude (restart_settle) | at most 200 us | 67 us | 100 us | 33 us |
+| Settle with mismatch (settle_mismatch) | at most 200 us | 112 us | 140 us | 46 us |
+| Highest envelope from enable, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.7 mV | 106.5 mV | 112.3 mV |
+| Highest envelope over a start and a restart after 20 us low (restart_overshoot) | at most 120 mV | 99.5 mV | 105.7 mV | 98.0 mV |
+| Second enable to 90% of amplitude (restart_settle) | at most 200 us | 98 us | 141 us | 44 us |
 | OTA preset follower, detector and ring as loads (ota_preset_pm) | at least 55 deg | 67.7 deg | 83.2 deg | 58.3 deg |
 | Supply with EN low, logic pins static (idd_en_low) | printed | 1.1 nA | 4.0 nA | 8.6 nA |
 | Loaded section against the ring, codes 0, 64, 127 (section_loaded_f) | at most 2% | | 0.07% to 0.22% | |
@@ -174,12 +175,15 @@ view that signoff checks. The four planted faults (two in circuits, one in
 the layout, one in the logic) are each caught.
 
 The crossing corners, the code extremes and the mismatch runs at the
-crossings with both uses of IREF are recorded in `doc/crossings.rst`.
-Three cases there are listed in `signoff/pending`: the settle time at ss,
-85 C and code 0; the amplitude with mismatch and the fixed IREF at three
-crossings (76.3 to 124.1 mV), which the bias generator's IREF holds within
-90.9 to 101.6 mV; and a ring run at ss, 85 C with the fixed IREF that did
-not finish.
+crossings with both uses of IREF are recorded in `doc/crossings.rst`. With
+every node driven while EN is low, the ring run at ss, 85 C and mid code no
+longer stalls before enable. At every crossing and at codes 0, 64 and 127
+the ring starts with four outputs working, but the start at ss, 85 C and
+code 0 takes 203 us, and the full sweep on this circuit and the mismatch
+runs at the crossings were not repeated. Those cases, and the amplitude
+with mismatch and the fixed IREF at three crossings (76.3 to 124.1 mV on
+an earlier commit), which the bias generator's IREF holds within 90.9 to
+101.6 mV, are listed in `signoff/pending`.
 
 With the trim logic in the deck through d_cosim, ngspice resolves every
 kit gate's edge, and a ring run costs about 1.7 times the core's alone.
@@ -374,7 +378,7 @@ pytest) when they are missing, and compile the trim logic with Icarus
 Verilog into `build/dunring_trim.vvp`, which the ring deck loads through
 d_cosim. `make section`, `make ota`, `make ota_preset`,
 `make cmfb`, `make peakdet`, `make preset`, `make ring_ceiling`,
-`make ring_floor`, `make section_thd` and `make section_loaded` run the block benches the same way,
+`make ring_floor`, `make section_thd`, `make section_loaded`, `make restart` and `make enlow` run the other benches the same way,
 and the ring deck takes another code as `.param code` (for example
 `signoff sim signoff/dunring.toml ring --at code=127`) and the bias
 generator's IREF as `.param tracking=1`. `make crossings` runs the benches
