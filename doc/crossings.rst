@@ -882,7 +882,30 @@ The longer PRE starts the ring later, so settle at ``ss_hot`` and code 0
 moves from 176 to 203 us, over the specification's 200 us. It is listed in
 ``signoff/pending`` with both figures. The same sweep on a clean clone of
 commit 296a332 was started and stopped before it finished, to leave the
-machine to the CI run, so it is not recorded here.
+machine to the CI run. After the CI run, ``signoff sim
+crossings/crossings.toml ring --corner ff_hot_low,ff_cold,ff_high_rc --at
+code=0,64,127 --at tracking=0 --samples 0`` on that clone gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, PRE on 2.2 pF
+     - Settle (us)
+     - Highest envelope (mV)
+   * - ``ff_hot_low``, codes 0, 64, 127
+     - 180, 46, 40
+     - 87.4, 97.5, 112.0
+   * - ``ff_high_rc``, codes 0, 64, 127
+     - 126, 115, 92
+     - 115.5, 117.2, 117.9
+   * - ``ff_cold``, codes 0, 64
+     - 121, 54
+     - 82.7, 92.7
+
+Every one of these has its four outputs working. ``ff_cold`` at code 127
+had not finished when these notes were written, and ``ss``,
+``ss_hot`` and ``ss_low_rc`` at codes 64 and 127 were not run on this
+circuit.
 
 The mismatch runs at the crossings (``make crossings-mismatch``) were not
 run again on this circuit. The section on them above comes from commit
