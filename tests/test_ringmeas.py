@@ -131,20 +131,20 @@ def test_overshoot_of_a_known_envelope():
     assert figures["overshoot_mv"] == pytest.approx(130.0, rel=0.03)
 
 
+def restart_record(first_tau, second_tau, restart=320e-6):
+    """A start, EN low at 300 us, and a second start at restart."""
+    first, second = growth(first_tau, stop=300e-6), growth(second_tau, start=restart)
+    return shaped([lambda time: first(time) + second(time)] * 4, ((ENABLE, 300e-6), (restart, STOP)))
+
+
 def test_settle_taken_from_the_last_enable():
-    restart = 320e-6
-    first, second = growth(40e-6, stop=300e-6), growth(40e-6, start=restart)
-    record = shaped([lambda time: first(time) + second(time)] * 4, ((ENABLE, 300e-6), (restart, STOP)))
-    figures = ringmeas.analyse(record)
+    figures = ringmeas.analyse(restart_record(40e-6, 40e-6))
     assert figures["t_settle_us"] == pytest.approx(40e-6 * math.log(10) * 1e6, abs=12.0)
 
 
 def test_settle_from_the_first_enable_would_be_wrong():
     # A slow first start and a fast restart read 333 us from the first enable.
-    restart = 320e-6
-    first, second = growth(40e-6, stop=300e-6), growth(10e-6, start=restart)
-    record = shaped([lambda time: first(time) + second(time)] * 4, ((ENABLE, 300e-6), (restart, STOP)))
-    figures = ringmeas.analyse(record)
+    figures = ringmeas.analyse(restart_record(40e-6, 10e-6))
     assert figures["t_settle_us"] == pytest.approx(10e-6 * math.log(10) * 1e6, abs=12.0)
 
 
