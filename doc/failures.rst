@@ -398,6 +398,37 @@ Ring runs with the logic took 1.7 times as long
    was still low, which shortened the settle figure at ff from 70 to 12 us.
    It is not used.
 
+   The cause was found later. ngspice lowers the truncation tolerance from
+   7 to 1 whenever a deck holds XSPICE devices, and says so only when the
+   option xtrtol is given. A 150 us ring run at tt with one idle adc_bridge
+   and nothing else of the logic took 2517 steps, 451 of them rejected,
+   and 13,981 Newton iterations, against 1694 steps, 42 rejected and 6279
+   iterations with no XSPICE device at all. The logic's devices are bridges
+   and d_cosim, which keep no analog state, so the configuration sets
+   xtrtol=3. Development ring runs at mid code (``signoff sim`` of the ring
+   bench, 0.76 ms, on scratch copies of 4fde7ce) gave the figures below. The
+   run at tt took 262 s alone at 1, and about 100 s at 3 with two other
+   runs beside it.
+
+   ======  ======  ===========  ==========  ==============
+   Corner  xtrtol  THD, worst   Settle      Overshoot
+   ======  ======  ===========  ==========  ==============
+   tt      1       0.731 %      98.1 us     99.45 mV
+   tt      3       0.730 %      97.0 us     99.50 mV
+   tt      7       0.728 %      102.4 us    99.48 mV
+   ss      1       0.995 %      141.4 us    107.15 mV
+   ss      3       0.994 %      140.4 us    107.11 mV
+   ff      1       0.596 %      44.3 us     96.7 mV
+   ff      3       0.595 %      46.5 us     97.3 mV
+   ff      7       0.594 %      56.5 us     99.3 mV
+   ======  ======  ===========  ==========  ==============
+
+   At 7 the kick's first microseconds were integrated coarsely enough to
+   move the ff settle by 12 us, so 7 is not used. Below 1 the run stops at
+   0.2 ns with a time step too small. A 200 ns maximum step at trtol 1
+   saved only 10 to 15% and raised THD by 0.05 to 0.06 points, so the step
+   stays at 100 ns.
+
 Amplitude loop's slow tail
    After the start-up overshoot the amplitude crept down over about 0.6 ms
    at ff (149 mV at 0.12 ms, 92 mV at 0.5 ms, 89 mV at 1 ms), because the
