@@ -58,9 +58,12 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BLOCKS := section section_thd cmfb ota ota_preset peakdet preset
 CROSSING_CORNERS := ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 
+# Both commands run even when the first finds a miss, and the target fails at the end.
 crossings: deps $(TRIM_VVP)
-	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks
-	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --at code=0,64,127 --samples 0 --out build/crossings/ring
+	status=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BLOCKS) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS) ring --corner $(CROSSING_CORNERS) --at code=0,64,127 --samples 0 --out build/crossings/ring || status=1; \
+	exit $$status
 
 # The ring with ten fixed-seed mismatch samples at the four crossings that move res_high_po
 # furthest, with the bench's fixed IREF (tracking=0) and with a bias generator's IREF (tracking=1).

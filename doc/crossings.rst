@@ -908,5 +908,327 @@ had not finished when these notes were written, and ``ss``,
 circuit.
 
 The mismatch runs at the crossings (``make crossings-mismatch``) were not
-run again on this circuit. The section on them above comes from commit
-90b09bc.
+run again on that circuit. The section on them above comes from commit
+90b09bc, and the section below has them on commit aa3d9a4.
+
+Sweep and mismatch on commit aa3d9a4
+------------------------------------
+
+Commit aa3d9a4 has the start-up circuit of 296a332 and sets ngspice's
+truncation tolerance for decks with XSPICE devices to 3 (``xtrtol=3``).
+The logic's bridges had silently lowered it to 1 and doubled every ring
+run (``doc/failures.rst``, "Ring runs with the logic took 1.7 times as
+long"). Both make targets ran on that commit, whole circuit with the trim
+logic, sections extracted and every other block on its schematic:
+``make crossings`` (blocks, then the ring at codes 0, 64 and 127) and
+``make crossings-mismatch``. The make target for the blocks stopped on
+the block miss below before it reached the ring, so the ring sweep ran as
+its own command, ``signoff sim crossings/crossings.toml ring --corner
+ss,ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --at code=0,64,127
+--samples 0``. The make target now runs both commands and fails at the
+end if either failed.
+
+Blocks
+~~~~~~
+
+Every own row of the blocks is met at every crossing except one. The
+ring gain at the -45 degree point with VCTL at its ceiling reads 1.099
+at ``ss_hot`` and code 127, against at least 1.1, so the margin for
+start-up there is 0.1% short. It is listed in ``signoff/pending``. At the
+other 17 cases the same gain is 1.16 to 1.44. The OTA's phase margin is
+at least 59.5 degrees, the preset follower's at least 58.3 degrees, the
+CMFB's at least 54.1 degrees, and the detector balances within 99.97 to
+100.55 mV.
+
+Ring sweep with the fixed IREF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f (kHz)
+     - Amplitude (mV)
+     - THD (%)
+     - Settle (us)
+     - Highest envelope (mV)
+     - Outputs working
+   * - ``ss``
+     - 0
+     - 47.6
+     - 106.9 to 106.9
+     - 1.48
+     - 163
+     - 106.4
+     - 4
+   * - ``ss``
+     - 64
+     - 124.2
+     - 107.5 to 107.5
+     - 0.99
+     - 140
+     - 107.1
+     - 4
+   * - ``ss``
+     - 127
+     - 166.6
+     - 107.9 to 107.9
+     - 0.84
+     - 124
+     - 106.4
+     - 4
+   * - ``ss_hot``
+     - 0
+     - 37.2
+     - 115.5 to 115.5
+     - 0.99
+     - 200
+     - 115.5
+     - 4
+   * - ``ss_hot``
+     - 64
+     - 95.3
+     - 116.2 to 116.2
+     - 0.55
+     - 150
+     - 116.1
+     - 4
+   * - ``ss_hot``
+     - 127
+     - 135.1
+     - 116.4 to 116.4
+     - 0.41
+     - 145
+     - 116.4
+     - 4
+   * - ``ff_hot_low``
+     - 0
+     - 43.3
+     - 86.1 to 86.2
+     - 0.71
+     - 177
+     - 87.4
+     - 4
+   * - ``ff_hot_low``
+     - 64
+     - 110.9
+     - 87.4 to 87.4
+     - 0.58
+     - 46
+     - 97.7
+     - 4
+   * - ``ff_hot_low``
+     - 127
+     - 157.4
+     - 87.6 to 87.6
+     - 0.42
+     - 39
+     - 111.6
+     - 4
+   * - ``ff_cold``
+     - 0
+     - 59.2
+     - 82.7 to 82.7
+     - 1.33
+     - 119
+     - 82.7
+     - 4
+   * - ``ff_cold``
+     - 64
+     - 147.4
+     - 83.0 to 83.0
+     - 1.11
+     - 55
+     - 89.4
+     - 4
+   * - ``ff_cold``
+     - 127
+     - 208.7
+     - 83.2 to 83.2
+     - 0.92
+     - 34
+     - 96.2
+     - 4
+   * - ``ss_low_rc``
+     - 0
+     - 60.5
+     - 80.5 to 80.5
+     - 0.99
+     - 139
+     - 80.5
+     - 4
+   * - ``ss_low_rc``
+     - 64
+     - 156.3
+     - 80.6 to 80.6
+     - 0.96
+     - 80
+     - 79.3
+     - 4
+   * - ``ss_low_rc``
+     - 127
+     - 209.1
+     - 80.9 to 80.9
+     - 0.89
+     - 38
+     - 80.9
+     - 4
+   * - ``ff_high_rc``
+     - 0
+     - 36.2
+     - 117.2 to 117.2
+     - 1.33
+     - 126
+     - 116.0
+     - 4
+   * - ``ff_high_rc``
+     - 64
+     - 90.3
+     - 118.2 to 118.3
+     - 0.73
+     - 111
+     - 117.6
+     - 4
+   * - ``ff_high_rc``
+     - 127
+     - 127.9
+     - 118.6 to 118.6
+     - 0.48
+     - 90
+     - 117.8
+     - 4
+
+Every row of the crossings is met: four outputs working in every case,
+settle at most 199.85 us (``ss_hot``, code 0) and the highest envelope at
+most 117.8 mV (``ff_high_rc``, code 127). Settle at ``ss_hot`` and code 0
+meets 200 us by 0.15 us. The same case read 203 us with the truncation
+tolerance at 1 (scratch copy of 296a332), and the tolerance moved settle
+figures by 1 to 2 us in the development runs behind it, so this case has
+no margin in fact.
+
+The same command also ran every case with the generator's IREF
+(``tracking=1``), because rows of ``signoff/dunring.toml`` ask for it.
+There every case at codes 64 and 127, and at code 0 at the other four
+crossings, works with 94.6 to 98.0 mV, at most 190 us of settle and at
+most 112.5 mV of envelope. At code 0 the ring runs
+near 32 kHz at ``ss_hot`` and ``ff_high_rc``, where the generator's IREF
+falls with the hot, high res_high_po, so the 0.3 ms window of
+``ringmeas.py`` holds fewer than ten cycles and gives no figures. The same
+records read with a 0.375 ms window (a scratch analysis, not a row) give
+four outputs working at 32.3 and 31.1 kHz with 98.4 to 98.6 and 96.8 mV,
+but settle in 285 and 223 us. No row covers code 0 with the generator's
+IREF. We note it for the standby work, whose wake time depends on it.
+
+Mismatch at four crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ten fixed-seed samples at mid code with each use of IREF. "Working" counts
+samples with all four outputs in order inside 80 to 120 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IREF
+     - Samples finished
+     - Working
+     - Amplitude (mV)
+     - THD, worst (%)
+     - Settle, worst (us)
+     - Highest envelope (mV)
+     - Phase error, worst (deg)
+   * - ``ss_low_rc``
+     - fixed
+     - 10 of 10
+     - 5
+     - 77.8 to 82.5
+     - 1.04
+     - 90
+     - 81.7
+     - 0.77
+   * - ``ss_low_rc``
+     - generator
+     - 10 of 10
+     - 10
+     - 92.4 to 96.7
+     - 1.21
+     - 80
+     - 96.7
+     - 0.72
+   * - ``ss_hot``
+     - fixed
+     - 10 of 10
+     - 10
+     - 113.2 to 118.6
+     - 0.60
+     - 163
+     - 117.5
+     - 0.56
+   * - ``ss_hot``
+     - generator
+     - 10 of 10
+     - 10
+     - 93.1 to 99.3
+     - 0.52
+     - 204
+     - 99.0
+     - 0.60
+   * - ``ff_high_rc``
+     - fixed
+     - 10 of 10
+     - 9
+     - 115.3 to 120.8
+     - 0.80
+     - 135
+     - 120.7
+     - 0.53
+   * - ``ff_high_rc``
+     - generator
+     - 10 of 10
+     - 10
+     - 94.0 to 100.4
+     - 0.68
+     - 135
+     - 99.6
+     - 0.56
+   * - ``ff_cold``
+     - fixed
+     - 9 of 10
+     - 9
+     - 80.2 to 84.9
+     - 1.21
+     - 60
+     - 98.8
+     - 0.72
+   * - ``ff_cold``
+     - generator
+     - 9 of 10
+     - 9
+     - 95.9 to 99.4
+     - 1.40
+     - 68
+     - 111.9
+     - 0.68
+
+- Every sample at ``ss_hot`` now finishes, which mends review case O1 for
+  the mismatch runs (four samples did not finish on 90b09bc).
+- Two samples at ``ff_cold`` did not run: sample 9 with the fixed IREF
+  (the initial operating point ended with too many iterations) and sample
+  5 with the generator's (time step too small at the initial time point).
+  Both stop before the first time point. Run alone, sample 9's deck finds
+  a DC operating point by source stepping, but the transient's initial
+  operating point fails gmin and source stepping, falls back to a
+  transient operating point, and with the logic's event-driven devices
+  repeats that more than 16 times. Without the logic the same sample's
+  transient operating point ran for more than 5 minutes before it was
+  stopped. The cause is not found. It is listed in ``signoff/pending``
+  under ``crossings:spec:function``.
+- With the fixed IREF the amplitude leaves 80 to 120 mV at ``ss_low_rc``
+  (five samples, down to 77.8 mV) and at ``ff_high_rc`` (one sample,
+  120.8 mV), as before, because IREF times R_set moves about 18% there.
+  With the generator's IREF every sample stays within 92.4 to 100.4 mV.
+- With the generator's IREF at ``ss_hot``, samples 2 and 7 settle in 204
+  and 202 us against 200 us. That is listed in ``signoff/pending``.
+- The highest envelope reaches 120.7 mV in sample 10 at ``ff_high_rc``
+  with the fixed IREF. No row bounds the envelope of mismatch samples.

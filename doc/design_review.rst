@@ -358,11 +358,14 @@ from its schematic.
      - Every bit line pulled to VSS and every bias line to VDD while EN is
        low, in the DAC. The integrator's plates and VCTL are pulled to VSS
        and every section's z+ is tied to its z-. The same run finishes in
-       about 6 minutes with 95.29 kHz, 116.25 mV and 0.55% THD.
+       about 6 minutes with 95.29 kHz, 116.25 mV and 0.55% THD, and on
+       commit aa3d9a4 every mismatch sample at that crossing finishes.
      - Ring runs at every crossing at codes 0, 64 and 127 (rows
        ``crossing_function``, ``crossing_settle`` and ``crossing_overshoot``
-       in ``crossings/crossings.toml``); EN-low supply current printed at
-       tt, ss and ff (row ``idd_en_low``, bench ``enlow``).
+       in ``crossings/crossings.toml``); ``make crossings-mismatch``;
+       EN-low supply current printed at tt, ss and ff (row
+       ``idd_en_low``, bench ``enlow``). Two samples at ``ff_cold`` stop at
+       the initial operating point, listed under ``crossings:spec:function``.
    * - O2
      - At ss, 85 C, R and C high and code 0, the ring grew from its own
        power-up imbalance during PRE, the kick landed against it, and VCTL
@@ -374,8 +377,10 @@ from its schematic.
        OTA's output, a switch ties PIN to VREP, so the integrator holds. PRE
        is timed from the OTA's bias, the preset sits at VCM - 30 mV, and the
        integrator's input resistor is 3.6 MOhm for a faster start. The case
-       settles in 203 us (176 us with the shorter PRE that let ff, 85 C and
-       1.62 V overshoot), listed in ``signoff/pending``.
+       settles in 199.85 us on commit aa3d9a4, and read 203 us with the
+       truncation tolerance that the logic's bridges had set (176 us with
+       the shorter PRE that let ff, 85 C and 1.62 V overshoot), so it meets
+       200 us with no margin.
      - Row ``crossing_settle`` and ``crossing_overshoot`` at ``ss_hot``,
        code 0; rows ``start_overshoot`` (codes 0 and 127) and ``settle`` at
        tt, ss and ff.
@@ -410,7 +415,8 @@ from its schematic.
      - As for O2. At ff and code 127 the preset had not settled when PRE
        fell 17 us after EN, so PRE now lasts until VREP has settled, and the
        preset sits lower. ``start_overshoot`` is 112.3 mV at ff and at most
-       106.5 mV at tt and ss. At ss, 85 C and code 0 the start takes 203 us,
-       which stays listed in ``signoff/pending``.
+       106.5 mV at tt and ss. On commit aa3d9a4 every crossing and code
+       settles within 199.85 us (ss, 85 C, code 0) with its envelope at
+       most 117.8 mV.
      - Rows ``start_overshoot`` at tt, ss and ff; ``crossing_settle`` and
        ``crossing_overshoot`` at every crossing and code.

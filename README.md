@@ -175,21 +175,26 @@ view that signoff checks. The four planted faults (two in circuits, one in
 the layout, one in the logic) are each caught.
 
 The crossing corners, the code extremes and the mismatch runs at the
-crossings with both uses of IREF are recorded in `doc/crossings.rst`. With
-every node driven while EN is low, the ring run at ss, 85 C and mid code no
-longer stalls before enable. At every crossing and at codes 0, 64 and 127
-the ring starts with four outputs working, but the start at ss, 85 C and
-code 0 takes 203 us, and the full sweep on this circuit and the mismatch
-runs at the crossings were not repeated. Those cases, and the amplitude
-with mismatch and the fixed IREF at three crossings (76.3 to 124.1 mV on
-an earlier commit), which the bias generator's IREF holds within 90.9 to
-101.6 mV, are listed in `signoff/pending`.
+crossings with both uses of IREF are recorded in `doc/crossings.rst`, last
+on commit aa3d9a4. At every crossing and at codes 0, 64 and 127 the ring
+starts with four outputs working, settles within 199.85 us (ss, 85 C,
+code 0, with no margin) and peaks at most at 117.8 mV. Every mismatch
+sample at ss, 85 C now finishes. Still listed in `signoff/pending` are two
+samples at ff, -40 C that stop at the initial operating point, the
+amplitude with mismatch and the fixed IREF at two crossings (77.8 and
+120.8 mV, which the bias generator's IREF holds within 92.4 to 100.4 mV),
+two samples at ss, 85 C with the generator's IREF that settle in 202 and
+204 us, and the section's ceiling gain of 1.099 at ss, 85 C and code 127.
 
-With the trim logic in the deck through d_cosim, ngspice resolves every
-kit gate's edge, and a ring run costs about 1.7 times the core's alone.
-The ring decks therefore run 0.76 ms with a 100 ns maximum step, and every
-simulation uses KLU. Against 1 ms runs with a 50 ns step, f moved by 0.03%,
-the amplitude by at most 0.4% and THD by about 0.01 percentage point.
+With the trim logic in the deck through d_cosim, ngspice lowers its
+truncation tolerance from 7 to 1, which doubled the Newton iterations of
+every ring run. The logic's devices hold no analog state, so the
+configuration sets `xtrtol=3`, which keeps the figures within 0.003
+percentage point of THD and 2.2 us of settle of those at 1 and runs 2.5
+times faster (`doc/failures.rst`). The ring decks run 0.76 ms with a
+100 ns maximum step, and every simulation uses KLU. Against 1 ms runs with
+a 50 ns step, f moved by 0.03%, the amplitude by at most 0.4% and THD by
+about 0.01 percentage point.
 
 Every feedback loop that the benches can break is shown stable: the Miller
 OTA in unity feedback (`ota`) and as the preset follower (`ota_preset`),
