@@ -56,6 +56,19 @@ XMH3P Z3P DONE Z3N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMH4N Z4P DONEB Z4N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH4P Z4P DONE Z4N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Z PULL-DOWNS
+* With every bias off the z nodes were held only by leakage, near 0.2 V at ff and -40 C, and two
+* mismatch samples there found no initial operating point. The l=1 devices leak less into z
+* while EN is high.
+XMZ1P Z1P ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ1N Z1N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ2P Z2P ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ2N Z2N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ3P Z3P ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ3N Z3N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ4P Z4P ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ4N Z4N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * KICK SINKS
 * The kick draws charge from z1+, z2+ and z4- in the ratio 1 : 2/3 : 2/3, near cos(0), cos(45) and
 * cos(135) degrees, so it puts the ring into its -45 degree mode at one instant. A kick on z1+ alone
