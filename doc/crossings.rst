@@ -1216,18 +1216,23 @@ samples with all four outputs in order inside 80 to 120 mV.
 - Two samples at ``ff_cold`` did not run: sample 9 with the fixed IREF
   (the initial operating point ended with too many iterations) and sample
   5 with the generator's (time step too small at the initial time point).
-  Both stop before the first time point. Run alone, sample 9's deck finds
-  a DC operating point by source stepping, but the transient's initial
-  operating point fails gmin and source stepping, falls back to a
-  transient operating point, and with the logic's event-driven devices
-  repeats that more than 16 times. Without the logic the same sample's
-  transient operating point ran for more than 5 minutes before it was
-  stopped. The cause is not found. It is listed in ``signoff/pending``
-  under ``crossings:spec:function``.
+  Both stopped before the first time point, because the sections' z nodes
+  were held only by leakage while EN was low (``doc/failures.rst``, "No
+  initial operating point at ff and -40 C"). Commit c0dc3ff pulls them to
+  VSS while EN is low, and ``signoff sim crossings/crossings.toml ring
+  --corner ff_cold --at tracking=0,1 --samples 10`` on that commit finished
+  every sample with four outputs working: 80.2 to 84.9 mV with the fixed
+  IREF and 95.1 to 99.4 mV with the generator's, THD at most 1.40%, settle
+  at most 68 us and envelope at most 110.2 mV. The other three crossings
+  were not run again on c0dc3ff. The pull-downs are off while EN is high,
+  and the ring at tt, ss and ff and at the two worst start-up crossings
+  read as on aa3d9a4 within 0.02 us of settle and 0.07 mV of envelope.
 - With the fixed IREF the amplitude leaves 80 to 120 mV at ``ss_low_rc``
   (five samples, down to 77.8 mV) and at ``ff_high_rc`` (one sample,
   120.8 mV), as before, because IREF times R_set moves about 18% there.
-  With the generator's IREF every sample stays within 92.4 to 100.4 mV.
+  Against the 85 to 115 mV of the own row ``amplitude_mismatch`` only one
+  sample of 40 is inside. With the generator's IREF every sample stays
+  within 92.4 to 100.4 mV.
 - With the generator's IREF at ``ss_hot``, samples 2 and 7 settle in 204
   and 202 us against 200 us. That is listed in ``signoff/pending``.
 - The highest envelope reaches 120.7 mV in sample 10 at ``ff_high_rc``

@@ -602,3 +602,22 @@ Preset follower margin on its real loads
    compensation resistor gave 58.1 degrees at ff but lifted a
    high-frequency plateau of the unity-feedback loop at ss near 0 dB, so it
    was not used.
+
+No initial operating point at ff and -40 C
+   ``make crossings-mismatch`` on commit aa3d9a4 lost two samples at
+   ``ff_cold`` (1.98 V, -40 C, R and C low) before the first time point:
+   sample 9 with the fixed IREF ended with too many iterations, and sample
+   5 with the generator's IREF with a time step too small. The transient's
+   initial operating point failed gmin and source stepping and fell back to
+   a transient operating point, which the logic's event-driven devices
+   repeated more than 16 times. With every bias off, each section's z
+   nodes were tied to each other but held to VSS and VDD only by leakage,
+   so they sat near 0.21 to 0.23 V and the outputs near 0.05 V, at levels
+   that each sample's leakage set (an operating point of sample 9's deck
+   without the logic). The kick now pulls every z node to VSS while EN is
+   low. The same operating point then converges at once with the outputs
+   within 30 uV of VSS, every sample at ``ff_cold`` runs through with both
+   uses of IREF (``doc/crossings.rst``), and the ring at tt, ss and ff and at the two
+   worst start-up crossings reads as before within 0.02 us of settle and
+   0.07 mV of envelope (``signoff sim`` of the ring bench on commit
+   c0dc3ff, the crossings from ``crossings/crossings.toml``).
