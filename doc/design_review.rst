@@ -364,8 +364,9 @@ from its schematic.
        ``crossing_function``, ``crossing_settle`` and ``crossing_overshoot``
        in ``crossings/crossings.toml``); ``make crossings-mismatch``;
        EN-low supply current printed at tt, ss and ff (row
-       ``idd_en_low``, bench ``enlow``). Two samples at ``ff_cold`` stop at
-       the initial operating point, listed under ``crossings:spec:function``.
+       ``idd_en_low``, bench ``enlow``). Two samples at ``ff_cold`` stopped
+       at the initial operating point until the z nodes were pulled to VSS
+       while EN is low (commit c0dc3ff), and every sample there then ran.
    * - O2
      - At ss, 85 C, R and C high and code 0, the ring grew from its own
        power-up imbalance during PRE, the kick landed against it, and VCTL

@@ -179,10 +179,11 @@ crossings with both uses of IREF are recorded in `doc/crossings.rst`, last
 on commit aa3d9a4. At every crossing and at codes 0, 64 and 127 the ring
 starts with four outputs working, settles within 199.85 us (ss, 85 C,
 code 0, with no margin) and peaks at most at 117.8 mV. Every mismatch
-sample at ss, 85 C now finishes. Still listed in `signoff/pending` are two
-samples at ff, -40 C that stop at the initial operating point, the
-amplitude with mismatch and the fixed IREF at two crossings (77.8 and
-120.8 mV, which the bias generator's IREF holds within 92.4 to 100.4 mV),
+sample at every crossing finishes, since the z nodes are pulled to VSS
+while EN is low (the ff, -40 C samples on commit c0dc3ff). Still listed in
+`signoff/pending` are the amplitude with mismatch and the fixed IREF at the
+crossings (77.8 to 120.8 mV, which the bias generator's IREF holds within
+92.4 to 100.4 mV),
 two samples at ss, 85 C with the generator's IREF that settle in 202 and
 204 us, and the section's ceiling gain of 1.099 at ss, 85 C and code 127.
 
