@@ -18,19 +18,23 @@ XMF6 VCASC VCASC NFB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 XMF7 NFB NFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed follower sink unit
 
 * SIGNAL PAIRS
-XMTA1 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTA1 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units a pair
 XMTA2 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTA3 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTA4 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA1 FN INP SA SA sky130_fd_pr__pfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 4 uS at 0.44 uA, Vov 0.2 V, larger area raises the -135 degree gain
-XMA2 FP WP SA SA sky130_fd_pr__pfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMTA5 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTA6 SA ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1 FN INP SA SA sky130_fd_pr__pfet_01v8_lvt w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 0.3 halves the third harmonic at ss, six tail units keep Gm
+XMA2 FP WP SA SA sky130_fd_pr__pfet_01v8_lvt w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 XMTB1 SB ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTB2 SB ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTB3 SB ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTB4 SB ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1 FP INN SB SB sky130_fd_pr__pfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMB2 FN WN SB SB sky130_fd_pr__pfet_01v8_lvt w=4.5 l=7.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMTB5 SB ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTB6 SB ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 FP INN SB SB sky130_fd_pr__pfet_01v8_lvt w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMB2 FN WN SB SB sky130_fd_pr__pfet_01v8_lvt w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * LOSS PAIR
 XMTL SL ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, so the loss follows Gm at every code
@@ -42,13 +46,15 @@ XML2 FN WN SL SL sky130_fd_pr__pfet_01v8_lvt w=0.9 l=10 ad=0.261 as=0.261 pd=2.3
 * output offset. The sinks stop at l=8 because their gate load on NCM is the second pole of the
 * CMFB loop, and at l=16 the common mode rings around the four sections. The lvt sinks keep NCM
 * low enough for the CMFB pairs at ff.
-XMKP1 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven units, 7:3 to the CMFB diode
+XMKP1 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nine units, 9:3 to the CMFB diode
 XMKP2 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP3 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP4 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP5 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP6 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP7 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP8 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP9 FP NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN1 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN2 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN3 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,6 +62,8 @@ XMKN4 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58
 XMKN5 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN6 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKN7 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN8 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN9 FN NCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCP ZP VCASC FP VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
 XMCN ZN VCASC FN VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLP1 ZP ISEC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top load, three units, so the cascode stays on at code 0

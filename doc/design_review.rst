@@ -332,13 +332,14 @@ Review of the margins work
 --------------------------
 
 The margins work was run again at the crossings and code extremes, and its
-netlists were read again. Cases O4 and O5 belong to the amplitude accuracy
-work and stay open in ``signoff/pending`` under ``amplitude_mismatch`` and
-``thd_trimmed``. The figures for the fixes below come from ``signoff run
-signoff/dunring.toml`` in ``.ci/run`` on a clean clone of commit 296a332
-(tt, ss and ff) and from the crossing runs recorded in ``doc/crossings.rst``.
-The section is simulated from its extracted layout and every other block
-from its schematic.
+netlists were read again. Case O4 belongs to the amplitude accuracy work
+and stays open in ``signoff/pending`` under ``amplitude_mismatch``. The
+figures for the fixes below come from ``signoff run signoff/dunring.toml``
+in ``.ci/run`` on a clean clone of commit 296a332 (tt, ss and ff) and from
+the crossing runs recorded in ``doc/crossings.rst``, except for O5, whose
+figures come from the development runs named in ``doc/failures.rst``
+(Signal pairs). The section is simulated from its extracted layout and
+every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +391,20 @@ from its schematic.
      - Bench ``restart`` (EN low for 20 us once the ring has settled), rows
        ``restart_overshoot`` (120 mV) and ``restart_settle`` (200 us) at
        tt, ss and ff.
+   * - O5
+     - THD at the code that the trim found was 1.10% at ss, and at ss it
+       fell with code (1.48% at code 0, 1.14% at 32, 1.00% at 64). The
+       section's lvt signal pairs (W/L 0.6, four tail units) ran near weak
+       inversion at -40 C and saw about 77 mV of differential swing.
+     - risks ``thd_trimmed``
+     - Pairs of W/L 0.3 (w=3 l=10) on six tail units each, with nine
+       folding sinks a side. Gm stays within 3% of the old pairs' at tt, ss
+       and ff, and one pair's third harmonic at ss and code 32 falls from
+       0.35 to 0.15%. At ss the ring gives 0.85, 0.76 and 0.68% at codes
+       32, 48 and 64, and 0.62 and 0.57% at mid code at tt and ff. The
+       supply at tt and mid code is 62.3 uA.
+     - Rows ``thd_trimmed`` and ``thd`` at tt, ss and ff; the ring bench at
+       ss and codes 32 and 48.
    * - O6
      - The OTA preset bench drove VREP and VDET from ideal sources with
        80 fF on VCTL. Loaded as in the circuit, the margin at ff was 51.9

@@ -34,8 +34,8 @@ Common mode rang around the ring
 
 The -135 degree mode grew
    Signal pairs of w=12 l=20 loaded the w nodes and added follower lag, so
-   the -135 degree mode's ring gain reached 1.29 at the floor. The pairs are
-   w=4.5 l=7.5.
+   the -135 degree mode's ring gain reached 1.29 at the floor. The pairs were
+   cut to w=4.5 l=7.5, and are now w=3 l=10 (see Signal pairs).
 
 CMFB offset of 2.9 mV
    The CMFB's sensing pairs drained to VSS while the reference side drained
@@ -602,3 +602,45 @@ Preset follower margin on its real loads
    compensation resistor gave 58.1 degrees at ff but lifted a
    high-frequency plateau of the unity-feedback loop at ss near 0 dB, so it
    was not used.
+
+Signal pairs
+------------
+
+Figures in this part come from a development deck that drives pair A
+alone (its tail, INP and WP 45 degrees apart at 50 mV each, drains held at
+0.5 V) and reads the harmonics of the differential drain current, and from
+``signoff sim`` development runs of the ``ring`` bench at one corner and
+code each, on the schematic or with the drawn section extracted as named.
+
+Third harmonic at low codes from the signal pairs
+   At ss, -40 C and code 32 the ring gave 1.15% THD on the schematic
+   (1.13% extracted in the review's run), falling with code. The W/L 0.6
+   pairs carried 0.28 uA a device there (0.12 uA at code 0) and ran in
+   moderate inversion, and pair A alone gave 0.35% third harmonic at code
+   32 and 0.64% at code 0. The pairs are now w=3 l=10 on six tail units
+   each, so the same Gm (within 3% at tt, ss and ff) comes at a higher
+   inversion level, and pair A alone gives 0.15% at code 32. Each folding
+   node takes one more unit from each pair, so it has nine sinks (9:3 to
+   the CMFB diode) and the cascode keeps its 2.5 units. The ring at ss and
+   code 32 gives 0.83% on the schematic and 0.85% extracted, and with the
+   section extracted 0.76% at code 48, 0.68% at mid code and 1.15% at code
+   0. The supply at tt and mid code rises from 58.8 to 62.3 uA.
+
+   Two costs remain. The four extra sink gates on NCM lower the CMFB's
+   margin from 57.3 to 50.9 degrees at ff (``cmfb`` bench). The start at ff
+   and code 127 peaks at 117.5 mV against 112.2 mV on the old pairs in the
+   same deck (``ring`` bench, extracted), because the ring grows a little
+   faster after the kick there.
+
+Triode degeneration between split tails
+   Each tail was split in two halves with an lvt PMOS (w=0.5, l=2 to 16,
+   gate on VSS) between the pair's sources. Pair A alone at ss and code 32
+   gave at best 0.12% third harmonic (l=4) with Gm 29% down, so the ring
+   would have needed that much more current as well. The pair's gates move
+   together by about 46 mV at the ring frequency, because INP and WP are 45
+   degrees apart, and that common mode modulates the triode device. Second
+   harmonic rose from 0.27% to 2.2% of one pair's current, which cancels
+   between pairs A and B only as far as they match. An ideal 200 kOhm in
+   the same place gave 0.15% with Gm 27% down. Degeneration at a fixed
+   current buys no more than a lower W/L at more current gives at the same
+   Gm, and it adds a device and three nets to each pair, so it was dropped.

@@ -7,25 +7,26 @@ set lef build/layout/vdba.lef
 # channel outward, devices left to right. dummy:NAME is a copy of NAME with
 # every terminal on its well. Each group of several units in the isec and
 # fold arrays has its centroid on the array's centre, which for groups of
-# three units takes three rows. The fold array's centre is a dummy.
+# three units takes three rows. The fold array's centre row holds three
+# dummies, and the isec array has one at two opposite corners.
 set above {
     ifix   {{MF1 MF2 MF5 MF3 MF4}}
     steer  {{MR1 MR2}}
     loss   {{ML1 ML2}}
     pairs  {{dummy:MA1 MA1 MB1 MA2 MB2 dummy:MB2}}
     cmfb   {{MQ1W MQ1R MQ2R MQ2W}}
-    isec   {{MTA1 MTB1 MQ1A MLP1 MS1 MLN1 MQ2A MTB2 MTA2}
-            {MQ2B MS2 MLN2 MTL MS5 MTR MLP2 MS3 MQ1B}
-            {MTA3 MTB3 MQ1C MLP3 MS4 MLN3 MQ2C MTB4 MTA4}}
+    isec   {{MTB5 MTA1 MTB1 MQ1A MLP1 MS1 MLN1 MQ2A MTB2 MTA2 dummy:MTA2}
+            {MTA5 MQ2B MS2 MLN2 MTL MS5 MTR MLP2 MS3 MQ1B MTA6}
+            {dummy:MTA3 MTA3 MTB3 MQ1C MLP3 MS4 MLN3 MQ2C MTB4 MTA4 MTB6}}
     caps   {{CBP CP CN CBN}}
 }
 set below {
     sinks  {{MWP4 MWN4 MWP1 MWN1 MWP5 MWN5}
             {MF7 MWN6 MWP2 MWN2 MWP6 MS6}
             {MWN7 MWP7 MWN3 MWP3 MWN8 MWP8}}
-    fold   {{MQD1 MQE1 MKN1 MKP1 MKN2 MKP2 MKN3}
-            {MKN4 MKP3 MQE2 dummy:MKP4 MKP4 MQD2 MKP5}
-            {MKP6 MKN5 MKP7 MKN6 MQD3 MKN7 MQE3}}
+    fold   {{MKP4 MKN4 MQE1 MKN1 MKN8 MKP1 MQD1 MKP6 MKN6}
+            {MQD3 MKP8 MKP3 dummy:MKP3 dummy:MKP4 dummy:MKN3 MKN3 MKP9 MQE3}
+            {MKN7 MKP7 MQE2 MKN2 MKN9 MKP2 MQD2 MKN5 MKP5}}
     mirror {{MG1 MG2 MH1} {MHP MH2 MHN}}
     short  {{MCP MCN MFP MF6 MFN}}
     cross  {{MXP1 MXP2 MXN2 MXN1}}
