@@ -910,3 +910,43 @@ circuit.
 The mismatch runs at the crossings (``make crossings-mismatch``) were not
 run again on this circuit. The section on them above comes from commit
 90b09bc.
+
+Signal pairs at the crossings
+-----------------------------
+
+After the signal pairs were changed to W/L 0.3 on six tail units (see
+``doc/failures.rst``, Signal pairs), a few crossing cases were run with
+``signoff sim crossings/crossings.toml ring --corner C --at code=N --at
+tracking=0 --samples 0``, extracted sections. The first two rows ran on
+the first version of the change, with the extra folding sinks on NCM,
+which moves the ring's figures very little (0.85 against 0.85% THD at ss
+and code 32, 117.5 against 118.6 mV at ff and code 127).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settle (us)
+     - Highest envelope (mV)
+     - THD (%)
+   * - ``ff_high_rc``, code 127, first version
+     - 64
+     - 118.2
+     - 0.42
+   * - ``ff_cold``, code 127, first version
+     - 34
+     - 97.3
+     - 0.84
+   * - ``ff_hot_low``, code 127
+     - 37
+     - 116.3
+     - 0.40
+   * - ``ss_hot``, code 0
+     - 187
+     - 114.1
+     - 0.81
+
+At ``ss_hot`` and code 0 the start now settles within 200 us (203 us
+before). The ``cmfb`` bench at the five crossings gives at least 54.8
+degrees of margin (``ss_low_rc``) and a common-mode ring gain of at most
+0.23.

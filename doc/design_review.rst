@@ -397,12 +397,15 @@ every other block from its schematic.
        section's lvt signal pairs (W/L 0.6, four tail units) ran near weak
        inversion at -40 C and saw about 77 mV of differential swing.
      - risks ``thd_trimmed``
-     - Pairs of W/L 0.3 (w=3 l=10) on six tail units each, with nine
-       folding sinks a side. Gm stays within 3% of the old pairs' at tt, ss
-       and ff, and one pair's third harmonic at ss and code 32 falls from
-       0.35 to 0.15%. At ss the ring gives 0.85, 0.76 and 0.68% at codes
-       32, 48 and 64, and 0.62 and 0.57% at mid code at tt and ff. The
-       supply at tt and mid code is 62.3 uA.
+     - Pairs of W/L 0.3 (w=3 l=10) on six tail units each. The extra
+       current leaves each folding node through two l=16 sinks on NFS, so
+       the CMFB keeps its loop gain. Gm stays within 3% of the old pairs'
+       at tt, ss and ff, and one pair's third harmonic at ss and code 32
+       falls from 0.35 to 0.15%. At ss the ring gives 0.85, 0.77 and 0.69%
+       at codes 32, 48 and 64, and 0.62 and 0.57% at mid code at tt and ff.
+       At the code that the trim finds on the model THD is 0.69, 0.82 and
+       0.62% at tt, ss and ff (``model`` bench). The supply at tt and mid
+       code is 62.3 uA.
      - Rows ``thd_trimmed`` and ``thd`` at tt, ss and ff; the ring bench at
        ss and codes 32 and 48.
    * - O6

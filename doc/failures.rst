@@ -609,8 +609,9 @@ Signal pairs
 Figures in this part come from a development deck that drives pair A
 alone (its tail, INP and WP 45 degrees apart at 50 mV each, drains held at
 0.5 V) and reads the harmonics of the differential drain current, and from
-``signoff sim`` development runs of the ``ring`` bench at one corner and
-code each, on the schematic or with the drawn section extracted as named.
+``signoff sim`` development runs of the ``ring`` bench, or of the bench
+named, at one corner and code each, on the schematic or with the drawn
+section extracted as named.
 
 Third harmonic at low codes from the signal pairs
    At ss, -40 C and code 32 the ring gave 1.15% THD on the schematic
@@ -620,17 +621,29 @@ Third harmonic at low codes from the signal pairs
    32 and 0.64% at code 0. The pairs are now w=3 l=10 on six tail units
    each, so the same Gm (within 3% at tt, ss and ff) comes at a higher
    inversion level, and pair A alone gives 0.15% at code 32. Each folding
-   node takes one more unit from each pair, so it has nine sinks (9:3 to
-   the CMFB diode) and the cascode keeps its 2.5 units. The ring at ss and
-   code 32 gives 0.83% on the schematic and 0.85% extracted, and with the
-   section extracted 0.76% at code 48, 0.68% at mid code and 1.15% at code
-   0. The supply at tt and mid code rises from 58.8 to 62.3 uA.
+   node takes one more unit from each pair, carried by two more sinks a
+   side, so the cascode keeps its 2.5 units. The ring at ss and code 32
+   gives 0.83% on the schematic and 0.85% extracted (next entry's first
+   version of the sinks). The figures of the kept design are in the README
+   (Signal pairs after that run).
 
-   Two costs remain. The four extra sink gates on NCM lower the CMFB's
-   margin from 57.3 to 50.9 degrees at ff (``cmfb`` bench). The start at ff
-   and code 127 peaks at 117.5 mV against 112.2 mV on the old pairs in the
-   same deck (``ring`` bench, extracted), because the ring grows a little
-   faster after the kick there.
+   One cost remains. The start at ff and code 127 peaks at 118.6 mV
+   against 112.2 mV on the old pairs in the same deck (``ring`` bench,
+   extracted). The kick leaves 74 mV in both, and the envelope then rises
+   from 86 to 99 mV in 15 us on the old pairs and from 88 to 105 mV on the
+   new, because the old pairs compressed the ring gain as the amplitude
+   passed 100 mV.
+
+Nine folding sinks on NCM cost the CMFB its margin
+   The first version put the two extra sinks a side on NCM with the other
+   seven (9:3 to the CMFB diode). The CMFB's loop gain rose by 9/7 and its
+   crossover at ff moved from 319 to 363 kHz, so its margin fell from 57.3
+   to 50.9 degrees at ff and to 47.4 degrees at ``ss_low_rc`` (``cmfb``
+   bench, extracted; the old section gives 57.3 degrees at ff in the same
+   deck). The two extra sinks a side are now l=16 copies of the
+   code-scaled follower sink on NFS, one ISEC unit each. The CMFB then
+   gives 59.3, 59.7 and 58.1 degrees at tt, ss and ff and 54.8 degrees at
+   ``ss_low_rc``.
 
 Triode degeneration between split tails
    Each tail was split in two halves with an lvt PMOS (w=0.5, l=2 to 16,

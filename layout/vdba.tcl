@@ -7,8 +7,8 @@ set lef build/layout/vdba.lef
 # channel outward, devices left to right. dummy:NAME is a copy of NAME with
 # every terminal on its well. Each group of several units in the isec and
 # fold arrays has its centroid on the array's centre, which for groups of
-# three units takes three rows. The fold array's centre row holds three
-# dummies, and the isec array has one at two opposite corners.
+# three units takes three rows. The fold array's centre is a dummy, and
+# the isec array has one at two opposite corners.
 set above {
     ifix   {{MF1 MF2 MF5 MF3 MF4}}
     steer  {{MR1 MR2}}
@@ -23,10 +23,11 @@ set above {
 set below {
     sinks  {{MWP4 MWN4 MWP1 MWN1 MWP5 MWN5}
             {MF7 MWN6 MWP2 MWN2 MWP6 MS6}
-            {MWN7 MWP7 MWN3 MWP3 MWN8 MWP8}}
-    fold   {{MKP4 MKN4 MQE1 MKN1 MKN8 MKP1 MQD1 MKP6 MKN6}
-            {MQD3 MKP8 MKP3 dummy:MKP3 dummy:MKP4 dummy:MKN3 MKN3 MKP9 MQE3}
-            {MKN7 MKP7 MQE2 MKN2 MKN9 MKP2 MQD2 MKN5 MKP5}}
+            {MWN7 MWP7 MWN3 MWP3 MWN8 MWP8}
+            {dummy:MKP8 MKP8 MKN8 MKN9 MKP9 dummy:MKP9}}
+    fold   {{MQD1 MQE1 MKN1 MKP1 MKN2 MKP2 MKN3}
+            {MKN4 MKP3 MQE2 dummy:MKP4 MKP4 MQD2 MKP5}
+            {MKP6 MKN5 MKP7 MKN6 MQD3 MKN7 MQE3}}
     mirror {{MG1 MG2 MH1} {MHP MH2 MHN}}
     short  {{MCP MCN MFP MF6 MFN}}
     cross  {{MXP1 MXP2 MXN2 MXN1}}

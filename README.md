@@ -202,32 +202,38 @@ through the DAC.
 
 The section's signal pairs were changed after the CI run above, to bring
 THD within 1% at the low codes that a trim lands on at ss. They are now
-w=3 l=10 (W/L 0.3, was w=4.5 l=7.5) on six tail units each (was four), and
-each folding node has nine sinks (was seven). Gm is within 3% of the old
-pairs' at every corner, so the code range and the trim are unchanged. The
-drawn section has 109 devices and covers 32,193 um2 (392.2 x 82.1 um),
-and `signoff run signoff/vdba.toml` gives SIGNOFF PASS. The figures below
-come from development runs of `signoff sim signoff/dunring.toml` with the
-extracted section, one corner and code at a time, and are not yet those
-of a sign-off run (see `doc/failures.rst`, Signal pairs).
+w=3 l=10 (W/L 0.3, was w=4.5 l=7.5) on six tail units each (was four).
+The extra current leaves each folding node through two more sinks, l=16
+copies of the code-scaled follower sink on NFS, so the CMFB keeps its loop
+gain. Gm is within 3% of the old pairs' at every corner, so the mid-code
+frequency and the trim hardly move. The drawn section has 109 devices and
+covers 33,201 um2 (392.2 x 84.7 um), and `signoff run signoff/vdba.toml`
+gives SIGNOFF PASS. The figures below come from development runs of
+`signoff sim signoff/dunring.toml` with the extracted section, one corner
+and code at a time, and are not yet those of a sign-off run (see
+`doc/failures.rst`, Signal pairs).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| THD at mid code (thd) | at most 1% as a stretch | 0.62% | 0.68% | 0.57% |
-| THD at ss, codes 32 and 48 | at most 1% | | 0.85%, 0.76% | |
-| THD at code 0 | | 0.95% | 1.15% | 0.76% |
+| THD at mid code (thd) | at most 2%, stretch 1% | 0.62% | 0.69% | 0.57% |
+| THD at ss, codes 32 and 48 | 1% aim | | 0.85%, 0.77% | |
+| THD at code 0 | | 0.95% | 1.16% | 0.77% |
+| THD at the code found (thd_trimmed), code found | at most 1% | 0.69%, 45 | 0.82%, 38 | 0.62%, 47 |
+| Ring at the code found (code_transfer) | 95 to 105 kHz | 100.0 kHz | 99.7 kHz | 99.9 kHz |
+| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.3 deg | 50.3 deg | 60.9 deg |
 | Supply at mid code (idd) | at most 65 uA, tt only | 62.3 uA | | |
-| Frequency at mid code (f_mid) | 80 to 180 kHz | 116.4 kHz | 123.1 kHz | 114.4 kHz |
-| Frequency at codes 0 and 127 | | 50.2, 163.2 kHz | 53.4, 161.1 kHz | 48.8, 161.5 kHz |
+| Frequency at mid code (f_mid) | 80 to 180 kHz | 116.5 kHz | 123.2 kHz | 114.5 kHz |
+| Frequency at codes 0 and 127 | | 50.3, 163.3 kHz | 53.5, 161.2 kHz | 48.9, 161.5 kHz |
 | Amplitude at mid code (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.5 mV |
-| Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 127 us | 45 us |
-| Highest envelope, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.4 mV | 107.3 mV | 117.5 mV |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 52.4 deg | 53.0 deg | 50.9 deg |
-| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 116.6 kHz | 127.0 kHz | 113.2 kHz |
+| Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 128 us | 45 us |
+| Highest envelope, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.3 mV | 107.4 mV | 118.6 mV |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 59.3 deg | 59.7 deg | 58.1 deg |
+| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 116.7 kHz | 127.1 kHz | 113.3 kHz |
 
-The four extra sink gates on NCM cost the CMFB 6 to 8 degrees of margin.
-The start at ff and code 127 peaks 5 mV higher than on the old pairs
-(112.2 mV on the same deck), because the ring grows slightly faster there.
+The start at ff and code 127 peaks 6 mV higher than on the old pairs
+(112.2 mV in the same deck), 1.4 mV inside its limit. The kick leaves the
+same 74 mV, but the ring then grows faster, because the more linear pairs
+compress the ring gain less as the amplitude passes 100 mV.
 
 ## Trim logic
 
