@@ -211,7 +211,9 @@ covers 33,201 um2 (392.2 x 84.7 um), and `signoff run signoff/vdba.toml`
 gives SIGNOFF PASS. The figures below come from development runs of
 `signoff sim signoff/dunring.toml` with the extracted section, one corner
 and code at a time, and are not yet those of a sign-off run (see
-`doc/failures.rst`, Signal pairs).
+`doc/failures.rst`, Signal pairs). The mismatch rows took four fixed-seed
+samples in place of ten, and the section's added devices change every
+sample's draw.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -227,6 +229,9 @@ and code at a time, and are not yet those of a sign-off run (see
 | Amplitude at mid code (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.5 mV |
 | Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 128 us | 45 us |
 | Highest envelope, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.3 mV | 107.4 mV | 118.6 mV |
+| Phase spacing error, 4 samples (phase_spacing) | at most 3 deg | | 0.82 deg | 0.65 deg |
+| THD, 4 samples (thd_mismatch) | at most 1.5% | | 0.75% | 0.62% |
+| Amplitude, 4 samples (amplitude_mismatch) | 85 to 115 mV | | 105.9 to 111.8 mV | 85.2 to 92.8 mV |
 | CMFB phase margin (cmfb_pm) | at least 45 deg | 59.3 deg | 59.7 deg | 58.1 deg |
 | Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 116.7 kHz | 127.1 kHz | 113.3 kHz |
 
