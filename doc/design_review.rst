@@ -410,8 +410,8 @@ every other block from its schematic.
        falls from 0.35 to 0.15%. At ss the ring gives 0.85, 0.77 and 0.69%
        at codes 32, 48 and 64, and 0.62 and 0.57% at mid code at tt and ff.
        At the code that the trim finds on the model THD is 0.69, 0.82 and
-       0.62% at tt, ss and ff (``model`` bench). The supply at tt and mid
-       code is 62.3 uA.
+       0.62% at tt, ss and ff (``model`` bench, and the same in the CI run
+       of 5de604f). The supply at tt and mid code is 62.3 uA.
      - Rows ``thd_trimmed`` and ``thd`` at tt, ss and ff; the ring bench at
        ss and codes 32 and 48.
    * - O6

@@ -677,3 +677,56 @@ Triode degeneration between split tails
    the same place gave 0.15% with Gm 27% down. Degeneration at a fixed
    current buys no more than a lower W/L at more current gives at the same
    Gm, and it adds a device and three nets to each pair, so it was dropped.
+
+Amplitude accuracy
+------------------
+
+Figures in this part come from ``signoff sim`` development runs on a
+branch that did not land (commit 7c19ceb, on top of aa3d9a4), with the
+section extracted and every other block on its schematic. Whole-circuit
+figures there come from the core deck of the model bench
+(``benches/ring_code.sp``) with CHOP from a bench source, because the trim
+logic did not drive CHOP yet.
+
+Detector exchange slowed the start and left spurs with mismatch
+   The detector was split into two identical halves, each with four pairs,
+   their tails and loads and half of the squarer. On CHOP, CLK32K halved to
+   16.384 kHz, the halves traded the ring and the setpoint taps and their
+   outputs traded VDET and VREP, and the OTA's input pair and its mirror
+   traded sides in step. The 4.5 MOhm shunt was removed, and the squarer
+   ran at 1.2 uA into half the load, so the slope rose 1.5 times at ff and
+   1.8 times at ss. The chain's amplitude error with ten fixed-seed samples
+   at ff fell from 2.87 to 1.29% sigma (``peakdet`` bench with samples),
+   and the OTA's offset from 1.26 mV to 0.05 mV sigma, against the 1% aim.
+   What is left is the setpoint (0.8% at ff, -1.0 to -3.6% at ss, where
+   the NMOS copy of IREF sets it) and 0.7 mV of balance spread whose cause
+   was not found. A larger PMOS mirror in the setpoint string did not help.
+
+   The integrator's input resistor had to follow the slope (3.6 to
+   6.5 MOhm), because scaling the whole PI network raised the proportional
+   gain and took the model's margin at ss to 45.7 degrees. The start then
+   slowed: settle 132, 164 and 59 us at tt, ss and ff against 98, 141 and
+   44 us, and 224 and 343 us in two mismatch samples at ss, so the own row
+   ``settle_mismatch`` (200 us) would fail. Nominal sidebands were -53.9,
+   -53.3 and -54.1 dBc at tt, ss and ff, at the carrier plus and minus 16.4
+   and 32.8 kHz, but with mismatch each half's offset leaves a square wave
+   on VCTL that the proportional path passes, and two samples at ss and two
+   at ff gave -38 to -44 dBc against the -50 dBc aim. The exchange did not
+   land. Holding VCTL across the exchange edges, or a loop crossover well
+   below 16 kHz with a start that still meets 200 us, are the ways left.
+
+Disable transient of the z pull-downs
+   With z pulled to VSS while EN is low (``Start-up and EN low``, "No
+   initial operating point at ff and -40 C"), the restart bench's highest
+   envelope rose from 105.7 to 117.3 mV at ss and from 99.5 to 104.9 mV at
+   tt (CI runs of 296a332 and 5de604f, the second with the new signal
+   pairs as well). The peak falls in the cycles after EN falls, not at
+   either start, where the pull-downs take each section's z common mode
+   down while the ring still runs and the followers of the two sides turn
+   off at different instants. Two weaker pull-downs were tried
+   in ``restart`` bench runs on scratch copies of 5de604f: l=8 gave 111.3 mV
+   at ss but 109.2 mV at tt, and two l=20 devices in series left the
+   operating point at ss unfound. The l=1 devices stay, with the row met by
+   2.7 mV. Their strength moved the figure both ways, which points at
+   them. Holding the pull-downs off until the ring hold has tied z+ to z-
+   is the way left.

@@ -107,84 +107,94 @@ highest envelope of any output at 120 mV and the second start at 200 us.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 296a332
+Every figure below comes from `.ci/run` on a clean clone of commit 5de604f
 with an empty HOME, which runs `signoff run` on `signoff/dunring.toml` and
-`signoff/vdba.toml`. It gave SIGNOFF OPEN for `signoff/dunring.toml`, where
-only the two rows listed in `signoff/pending` fail, and SIGNOFF PASS for
-`signoff/vdba.toml`. The run took 60 minutes on 8 cores, against the 30
-minutes that CI aims at, because the start-up rows add nine ring runs and
-other work ran on the machine beside it.
+then `signoff/vdba.toml`. Every row of `signoff/dunring.toml` was met except
+`amplitude_mismatch`, which is listed in `signoff/pending`, but the run
+ended in SIGNOFF FAIL because `thd_trimmed` was met while its pending row
+still stood, so `signoff/vdba.toml` did not run. The row was removed for the
+next commit. The dunring part took 26 minutes on 8 cores, within the 30
+minutes that CI aims at. The section's rows from `signoff/vdba.toml` below
+(f45 and area) come from a development run of it on commit b6985a8, whose
+section is the same.
 Every row of the specification is met. The datasheet (`doc/datasheet.rst`)
-holds the same figures for every row, with the netlist each one comes from
-and its plots. The ring rows run the whole circuit, `dunring`, with the trim
-logic in Icarus through d_cosim, TRIM low and CODE_IN at mid code (64),
-from enable for 0.76 ms at each corner: tt (1.8 V, 27 C), ss (1.62 V,
--40 C, high R and C) and ff (1.98 V, 85 C, low R and C). Its four sections
-are the drawn section's extracted netlist (capacitance only), and every
-other block is simulated from its schematic. Rows with samples take ten
-fixed-seed mismatch samples at each corner. signoff's own report says "on
-the schematic" for the whole-circuit rows because most of their blocks are
-schematics.
+still holds the figures of the CI run of commit 296a332, before the start-up
+pull-downs and the section's new signal pairs. The ring rows run the whole
+circuit, `dunring`, with the trim logic in Icarus through d_cosim, TRIM low
+and CODE_IN at mid code (64), from enable for 0.76 ms at each corner: tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R
+and C). Its four sections are the drawn section's extracted netlist
+(capacitance only), and every other block is simulated from its schematic.
+Rows with samples take ten fixed-seed mismatch samples at each corner.
+signoff's own report says "on the schematic" for the whole-circuit rows
+because most of their blocks are schematics.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
 | Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 | ring |
-| Supply current (idd) | at most 65 uA, tt only | 58.8 uA | | | ring |
-| Frequency at mid code (f_mid) | 80 to 180 kHz | 115.3 kHz | 124.2 kHz | 112.8 kHz | ring |
-| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.62 deg | 0.77 deg | 0.55 deg | ring |
-| THD of each output (thd) | at most 2% | 0.73% | 0.99% | 0.60% | ring |
-| Amplitude (amplitude) | 80 to 120 mV | 99.6 mV | 107.5 mV | 88.4 mV | ring |
-| Enable to 90% of amplitude (settle) | at most 200 us | 98 us | 141 us | 44 us | ring |
+| Supply current (idd) | at most 65 uA, tt only | 62.3 uA | | | ring |
+| Frequency at mid code (f_mid) | 80 to 180 kHz | 116.5 kHz | 123.2 kHz | 114.5 kHz | ring |
+| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.70 deg | 0.82 deg | 0.65 deg | ring |
+| THD of each output (thd) | at most 2% | 0.62% | 0.69% | 0.57% | ring |
+| Amplitude (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.5 mV | ring |
+| Enable to 90% of amplitude (settle) | at most 200 us | 87 us | 128 us | 45 us | ring |
 | Miller OTA phase margin (ota_pm) | at least 55 deg | 71.8 deg | 91.1 deg | 59.7 deg | schematic |
-| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.1 deg | 50.5 deg | 60.9 deg | model |
-| Frequency after the trim search (trim) | 98 to 102 kHz | 100.5 kHz | 100.4 kHz | 100.5 kHz | model |
-| Ring at the code found (code_transfer) | 95 to 105 kHz | 99.8 kHz | 99.1 kHz | 99.6 kHz | ring |
-| Model against ring, mid code and code found (model_agreement) | at most 3% | 0.64% | 1.33% | 0.83% | model and ring |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 58.6 deg | 59.1 deg | 57.3 deg | extracted section |
+| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.3 deg | 50.3 deg | 60.9 deg | model |
+| Frequency after the trim search (trim) | 98 to 102 kHz | 100.4 kHz | 100.3 kHz | 100.5 kHz | model |
+| Ring at the code found (code_transfer) | 95 to 105 kHz | 100.0 kHz | 99.7 kHz | 99.9 kHz | ring |
+| Model against ring, mid code and code found (model_agreement) | at most 3% | 0.35% | 0.62% | 0.67% | model and ring |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 59.3 deg | 59.7 deg | 58.1 deg | extracted section |
 | Trim logic testbench failures (logic_bench) | 0 | 0 | | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
 | Flow violations (route) | 0 | 0 | | | gates |
 | Slack, slow and fast Liberty, 5% derate (slack_slow, slack_fast) | at least 0 ns | 0.164 ns, 0.124 ns | | | gates |
-| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 115.9 kHz | 129.1 kHz | 111.9 kHz | extracted section |
-| Area of the drawn section (area) | reported | 29,414 um2 (358.3 x 82.1 um) | | | layout |
-| THD, stretch | at most 1% | 0.73% | 0.99% | 0.60% | ring |
-| Phase spacing, stretch | at most 1 deg | 0.62 deg | 0.77 deg | 0.55 deg | ring |
+| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 116.7 kHz | 127.1 kHz | 113.3 kHz | extracted section |
+| Area of the drawn section (area) | reported | 33,201 um2 (392.2 x 84.7 um) | | | layout |
+| THD, stretch | at most 1% | 0.62% | 0.69% | 0.57% | ring |
+| Phase spacing, stretch | at most 1 deg | 0.70 deg | 0.82 deg | 0.65 deg | ring |
 
-The trim search on the model lands within 0.5% of 100 kHz at every
-corner, and the ring on transistors runs within 1% of 100 kHz at the code
+The trim search on the model lands within 0.6% of 100 kHz at every
+corner, and the ring on transistors runs within 0.4% of 100 kHz at the code
 found. The project's own rows, from its design review, are in the
-datasheet. Two are missed and listed in `signoff/pending`:
+datasheet. One is missed and listed in `signoff/pending`:
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| THD with mismatch (thd_mismatch) | at most 1.5% | 0.80% | 1.08% | 0.65% |
-| THD at the code found (thd_trimmed) | at most 1% | 0.79% | 1.095%, missed | 0.64% |
-| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 96.6 to 101.9 mV | 105.4 to 109.8 mV | 83.6 to 91.5 mV, missed |
-| Amplitude with a bias generator's IREF (amplitude_tracking) | 90 to 110 mV | 97.3 mV | 95.6 mV | 97.8 mV |
-| Settle with mismatch (settle_mismatch) | at most 200 us | 112 us | 140 us | 46 us |
-| Highest envelope from enable, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.7 mV | 106.5 mV | 112.3 mV |
-| Highest envelope over a start and a restart after 20 us low (restart_overshoot) | at most 120 mV | 99.5 mV | 105.7 mV | 98.0 mV |
-| Second enable to 90% of amplitude (restart_settle) | at most 200 us | 98 us | 141 us | 44 us |
+| THD with mismatch (thd_mismatch) | at most 1.5% | 0.69% | 0.84% | 0.63% |
+| THD at the code found (thd_trimmed), codes 45, 38 and 47 | at most 1% | 0.69% | 0.82% | 0.62% |
+| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 96.8 to 103.7 mV | 105.5 to 111.8 mV | 84.3 to 93.1 mV, missed |
+| Amplitude with a bias generator's IREF (amplitude_tracking) | 90 to 110 mV | 97.4 mV | 95.8 mV | 97.9 mV |
+| Settle with mismatch (settle_mismatch) | at most 200 us | 115 us | 148 us | 56 us |
+| Highest envelope from enable, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.4 mV | 107.4 mV | 118.6 mV |
+| Highest envelope over a start and a restart after 20 us low (restart_overshoot) | at most 120 mV | 104.9 mV | 117.3 mV | 102.6 mV |
+| Second enable to 90% of amplitude (restart_settle) | at most 200 us | 84 us | 128 us | 45 us |
 | OTA preset follower, detector and ring as loads (ota_preset_pm) | at least 55 deg | 67.7 deg | 83.2 deg | 58.3 deg |
-| Supply with EN low, logic pins static (idd_en_low) | printed | 1.1 nA | 4.0 nA | 8.6 nA |
-| Loaded section against the ring, codes 0, 64, 127 (section_loaded_f) | at most 2% | | 0.07% to 0.22% | |
+| Supply with EN low, logic pins static (idd_en_low) | printed | 1.0 nA | 0.8 nA | 8.6 nA |
+| Loaded section against the ring, codes 0, 64, 127 (section_loaded_f) | at most 2% | | 0.09% to 0.20% | |
+
+Two own rows now stand close to their limits. The start at ff and code 127
+peaks at 118.6 mV, because the new signal pairs no longer compress the ring
+gain as the amplitude passes 100 mV (`doc/failures.rst`, Signal pairs). The
+restart bench peaks at 117.3 mV at ss when EN falls, because the z
+pull-downs take the common mode down while the ring still runs
+(`doc/failures.rst`, "Disable transient of the z pull-downs").
 
 The drawn section passes the kit's DRC decks (KLayout and Magic's full
-rules), matches its schematic in LVS (101 devices, 12 ports) and has a LEF
+rules), matches its schematic in LVS (109 devices, 12 ports) and has a LEF
 view that signoff checks. The four planted faults (two in circuits, one in
 the layout, one in the logic) are each caught.
 
 The crossing corners, the code extremes and the mismatch runs at the
 crossings with both uses of IREF are recorded in `doc/crossings.rst`, last
-on commit aa3d9a4. At every crossing and at codes 0, 64 and 127 the ring
+on commit aa3d9a4, before the section's new signal pairs, of which only a
+few crossing cases were run (the same file). At every crossing and at codes 0, 64 and 127 the ring
 starts with four outputs working, settles within 199.85 us (ss, 85 C,
 code 0, with no margin) and peaks at most at 117.8 mV. Every mismatch
 sample at every crossing finishes, since the z nodes are pulled to VSS
 while EN is low (the ff, -40 C samples on commit c0dc3ff). Still listed in
 `signoff/pending` are the amplitude with mismatch and the fixed IREF at the
 crossings (77.8 to 120.8 mV, which the bias generator's IREF holds within
-92.4 to 100.4 mV),
-two samples at ss, 85 C with the generator's IREF that settle in 202 and
+92.4 to 100.4 mV), two samples at ss, 85 C with the generator's IREF that settle in 202 and
 204 us, and the section's ceiling gain of 1.099 at ss, 85 C and code 127.
 
 With the trim logic in the deck through d_cosim, ngspice lowers its
@@ -203,48 +213,6 @@ each section's common-mode loop (`cmfb`), and the common mode around the
 four sections (`cm_ring_gain`). The amplitude loop's margin is taken on the
 model (`amp_loop_pm`). No block is self-biased; all bias comes from IREF
 through the DAC.
-
-### Signal pairs after that run
-
-The section's signal pairs were changed after the CI run above, to bring
-THD within 1% at the low codes that a trim lands on at ss. They are now
-w=3 l=10 (W/L 0.3, was w=4.5 l=7.5) on six tail units each (was four).
-The extra current leaves each folding node through two more sinks, l=16
-copies of the code-scaled follower sink on NFS, so the CMFB keeps its loop
-gain. Gm is within 3% of the old pairs' at every corner, so the mid-code
-frequency and the trim hardly move. The drawn section has 109 devices and
-covers 33,201 um2 (392.2 x 84.7 um), and `signoff run signoff/vdba.toml`
-gives SIGNOFF PASS. The figures below come from development runs of
-`signoff sim signoff/dunring.toml` with the extracted section, one corner
-and code at a time, and are not yet those of a sign-off run (see
-`doc/failures.rst`, Signal pairs). The mismatch rows took four fixed-seed
-samples in place of ten, and the section's added devices change every
-sample's draw.
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| THD at mid code (thd) | at most 2%, stretch 1% | 0.62% | 0.69% | 0.57% |
-| THD at ss, codes 32 and 48 | 1% aim | | 0.85%, 0.77% | |
-| THD at code 0 | | 0.95% | 1.16% | 0.77% |
-| THD at the code found (thd_trimmed), code found | at most 1% | 0.69%, 45 | 0.82%, 38 | 0.62%, 47 |
-| Ring at the code found (code_transfer) | 95 to 105 kHz | 100.0 kHz | 99.7 kHz | 99.9 kHz |
-| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.3 deg | 50.3 deg | 60.9 deg |
-| Supply at mid code (idd) | at most 65 uA, tt only | 62.3 uA | | |
-| Frequency at mid code (f_mid) | 80 to 180 kHz | 116.5 kHz | 123.2 kHz | 114.5 kHz |
-| Frequency at codes 0 and 127 | | 50.3, 163.3 kHz | 53.5, 161.2 kHz | 48.9, 161.5 kHz |
-| Amplitude at mid code (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.5 mV |
-| Enable to 90% of amplitude (settle) | at most 200 us | 83 us | 128 us | 45 us |
-| Highest envelope, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.3 mV | 107.4 mV | 118.6 mV |
-| Phase spacing error, 4 samples (phase_spacing) | at most 3 deg | | 0.82 deg | 0.65 deg |
-| THD, 4 samples (thd_mismatch) | at most 1.5% | | 0.75% | 0.62% |
-| Amplitude, 4 samples (amplitude_mismatch) | 85 to 115 mV | | 105.9 to 111.8 mV | 85.2 to 92.8 mV |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 59.3 deg | 59.7 deg | 58.1 deg |
-| Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 116.7 kHz | 127.1 kHz | 113.3 kHz |
-
-The start at ff and code 127 peaks 6 mV higher than on the old pairs
-(112.2 mV in the same deck), 1.4 mV inside its limit. The kick leaves the
-same 74 mV, but the ring then grows faster, because the more linear pairs
-compress the ring gain less as the amplitude passes 100 mV.
 
 ## Trim logic
 
