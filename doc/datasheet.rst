@@ -113,25 +113,25 @@ DAC, so the IP can be fed in two ways:
      - Generator: f at mid code (kHz)
      - Generator: output common mode (V)
    * - ``tt``
-     - 99.6
-     - 115.3
+     - 99.7
+     - 116.5
      - 0.40
-     - 97.3
-     - 113.5
+     - 97.4
+     - 114.8
      - 0.39
    * - ``ss``
-     - 107.5
-     - 124.2
+     - 107.8
+     - 123.2
      - 0.42
-     - 95.6
-     - 114.7
+     - 95.8
+     - 114.6
      - 0.37
    * - ``ff``
-     - 88.4
-     - 112.8
+     - 88.5
+     - 114.5
      - 0.36
-     - 97.8
-     - 120.7
+     - 97.9
+     - 122.3
      - 0.40
    * - ``ss_low_rc``
      - 80.6
@@ -164,7 +164,7 @@ DAC, so the IP can be fed in two ways:
 
 The corners' figures come from the sign-off run of the ring bench
 (|run_table|), and the crossings' from ``make crossings-mismatch`` on
-commit 90b09bc (nominal runs, recorded in the note Crossings), except
+commit 90b09bc, before the start-up work and the section's new signal pairs (nominal runs, recorded in the note Crossings), except
 ``ss_hot`` with the fixed IREF, which did not finish there and comes from
 the crossing sweep on commit 5358891 (note Crossings). Every figure
 is from the whole circuit with extracted sections and every other block on
@@ -252,13 +252,13 @@ The table is written by ``doc/plots.py`` from the runs named under it.
 Supply current
 --------------
 
-The supply current is 58.8 uA at tt, 1.8 V and mid code (row ``idd``,
+The supply current is 62.3 uA at tt, 1.8 V and mid code (row ``idd``,
 |run_table|). It is the mean over the whole settled cycles of the ring
 bench, with every block enabled, the trim logic's kit buffers included, and
 the slicer driving a kit flip-flop. The specification bounds it at tt and
 1.8 V only. It follows the code, because every tail in the sections is a
-unit of the DAC's current: 34.4 uA at code 0 and 82.9 uA at code 127 at tt
-(|run_code|). At the codes that the trim search finds (39 to 48) it stays
+unit of the DAC's current: 35.3 uA at code 0 and 88.7 uA at code 127 at tt
+(|run_code|). At the codes that the trim search finds (38 to 47) it stays
 under the mid-code figure.
 
 Drawn section
@@ -267,12 +267,12 @@ Drawn section
 .. figure:: vdba_layout.png
 
    The drawn vdba section, written by ``layout/snapshot.py`` (``make
-   layout``) from the layout script of commit 3dc9483, unchanged since.
+   layout``) from the layout script of commit b6985a8, unchanged since.
 
 The ring section is the drawn block. Its input pairs are interdigitated with
 dummies, its tail, loss and folding devices are placed in common centroid,
-and its MIM capacitors lie side by side. One section covers 29,414 um2
-(358.3 x 82.1 um, bounding box, |run_vdba|), passes the kit's DRC decks in
+and its MIM capacitors lie side by side. One section covers 33,201 um2
+(392.2 x 84.7 um, bounding box, |run_vdba|), passes the kit's DRC decks in
 KLayout and Magic, matches its schematic in LVS, and has a LEF view
 (``build/layout/vdba.lef``, written by ``make layout``) that signoff checks. The four sections, the DAC, detector, OTA, loop filter,
 slicer, kick and trim logic are not drawn yet, so the IP has no total area.
@@ -300,15 +300,15 @@ has no resistor.
    * - Figure at tt, output w+ - w-
      - Estimate
    * - Noise density at 100 kHz
-     - 275 nV/sqrt(Hz)
+     - 292 nV/sqrt(Hz)
    * - Integrated from 90 kHz to 110 kHz
-     - 38.9 uV rms
+     - 41.3 uV rms
    * - Noise density at 100 kHz referred to the input
-     - 316 nV/sqrt(Hz)
+     - 335 nV/sqrt(Hz)
 
-Against 100 mV peak (70.7 mV rms) the band noise of one section is 65 dB
+Against 100 mV peak (70.7 mV rms) the band noise of one section is 64.7 dB
 down. These figures come from ``signoff sim records/records.toml noise
---corner tt --samples 0`` on commit 90b09bc.
+--corner tt --samples 0`` on commit e0e6e96.
 
 .. figure:: datasheet_noise.png
 
@@ -321,13 +321,11 @@ What was not run
 - Mismatch runs only at tt, ss and ff, with ten fixed-seed samples each.
 - The crossing corners (ss hot, ff cold, ff hot at low supply, and the
   passives against the transistors) are run outside CI and recorded in the
-  note Crossings. On this circuit the whole circuit ran there at codes 0,
-  64 and 127 with the fixed IREF, and the ``ota``, ``ota_preset`` and
-  ``preset`` benches ran at the five crossings beyond ss, on commit
-  5358891, before PRE was lengthened. The section,
-  detector and CMFB benches there ran on earlier commits, and their blocks
-  are unchanged since. The mismatch runs at the crossings were not run
-  again on this circuit. The misses there stay open in
+  note Crossings. The blocks, the whole circuit at codes 0, 64 and 127 and
+  the mismatch runs with both uses of IREF ran there on commit aa3d9a4,
+  and the ``ff_cold`` samples again on c0dc3ff, before the section's
+  signal pairs changed. With the new pairs only a few crossing cases were
+  run (note Crossings). The misses there stay open in
   ``signoff/pending``.
 - The full 33 ms trim search on transistors is a separate record (the
   trim_full bench of ``records/records.toml``, note Records outside CI).

@@ -80,8 +80,10 @@ integrator can choose.
 While EN is low every bias line into the blocks is pulled to VDD and every
 DAC bit line to VSS, so no mirror is left with its gate on a node that only
 leakage holds. The integrator's plates and VCTL are pulled to VSS, the kick's
-delay capacitor is discharged, and every section's z+ is tied to its z-. The
-supply current is then leakage (row idd_en_low, printed at tt, ss and ff).
+delay capacitor is discharged, and every section's z+ is tied to its z- and
+pulled to VSS, so the outputs rest within a few tens of microvolts of VSS.
+The supply current is then leakage (row idd_en_low, printed at tt, ss and
+ff).
 
 When EN rises the sequence is the same after any time low, so every wake is
 a cold start:
@@ -107,19 +109,17 @@ highest envelope of any output at 120 mV and the second start at 200 us.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 5de604f
+Every figure below comes from `.ci/run` on a clean clone of commit e0e6e96
 with an empty HOME, which runs `signoff run` on `signoff/dunring.toml` and
-then `signoff/vdba.toml`. Every row of `signoff/dunring.toml` was met except
-`amplitude_mismatch`, which is listed in `signoff/pending`, but the run
-ended in SIGNOFF FAIL because `thd_trimmed` was met while its pending row
-still stood, so `signoff/vdba.toml` did not run. The row was removed for the
-next commit. The dunring part took 26 minutes on 8 cores, within the 30
-minutes that CI aims at. The section's rows from `signoff/vdba.toml` below
-(f45 and area) come from a development run of it on commit b6985a8, whose
-section is the same.
+`signoff/vdba.toml`. It gave SIGNOFF OPEN for `signoff/dunring.toml`, where
+only `amplitude_mismatch`, listed in `signoff/pending`, fails, and SIGNOFF
+PASS for `signoff/vdba.toml`. The whole run took 24.7 minutes on 8 cores,
+within the 30 minutes that CI aims at. The same run on commit 5de604f, whose
+circuit is the same, gave the same figures and stopped on the pending row
+of `thd_trimmed`, which it met.
 Every row of the specification is met. The datasheet (`doc/datasheet.rst`)
-still holds the figures of the CI run of commit 296a332, before the start-up
-pull-downs and the section's new signal pairs. The ring rows run the whole
+holds the same figures for every row, with the netlist each one comes from
+and its plots. The ring rows run the whole
 circuit, `dunring`, with the trim logic in Icarus through d_cosim, TRIM low
 and CODE_IN at mid code (64), from enable for 0.76 ms at each corner: tt
 (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R
