@@ -916,7 +916,7 @@ Sweep and mismatch on commit aa3d9a4
 
 Commit aa3d9a4 has the start-up circuit of 296a332 and sets ngspice's
 truncation tolerance for decks with XSPICE devices to 3 (``xtrtol=3``).
-The logic's bridges had silently lowered it to 1 and doubled every ring
+The logic's bridges had lowered it to 1 and doubled every ring
 run (``doc/failures.rst``, "Ring runs with the logic took 1.7 times as
 long"). Both make targets ran on that commit, whole circuit with the trim
 logic, sections extracted and every other block on its schematic:

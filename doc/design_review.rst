@@ -393,10 +393,24 @@ every other block from its schematic.
      - The integrator and VCTL are reset and the ring tied while EN is low,
        so every wake repeats the cold start. The restart bench peaks at
        99.5, 105.7 and 98.0 mV over both starts and settles 98, 141 and
-       44 us after the second rise at tt, ss and ff.
+       44 us after the second rise at tt, ss and ff. With the z pull-downs
+       and the new signal pairs (CI run of e0e6e96) it peaks at 104.9,
+       117.3 and 102.6 mV, in the cycles after EN falls, and settles 84,
+       128 and 45 us after the second rise.
      - Bench ``restart`` (EN low for 20 us once the ring has settled), rows
        ``restart_overshoot`` (120 mV) and ``restart_settle`` (200 us) at
        tt, ss and ff.
+   * - O4
+     - The detector chain takes about 2.4% sigma of amplitude, so ten
+       samples at ff reach 83.5 mV against 85 mV.
+     - risks ``amplitude_mismatch``
+     - None landed. Exchanging the detector's halves at 16.384 kHz with the
+       OTA's pair and mirror traded in step brought the chain to 1.29%
+       sigma at ff, but slowed the start past 200 us in two samples at ss
+       and left spurs of -38 to -44 dBc with mismatch (``doc/failures.rst``,
+       Amplitude accuracy). The row reads 84.3 mV at ff in the CI run of
+       e0e6e96 and stays in ``signoff/pending``.
+     - Row ``amplitude_mismatch`` at tt, ss and ff, ten samples.
    * - O5
      - THD at the code that the trim found was 1.10% at ss, and at ss it
        fell with code (1.48% at code 0, 1.14% at 32, 1.00% at 64). The
@@ -434,7 +448,8 @@ every other block from its schematic.
      - As for O2. At ff and code 127 the preset had not settled when PRE
        fell 17 us after EN, so PRE now lasts until VREP has settled, and the
        preset sits lower. ``start_overshoot`` is 112.3 mV at ff and at most
-       106.5 mV at tt and ss. On commit aa3d9a4 every crossing and code
+       106.5 mV at tt and ss, and 118.6 mV at ff and code 127 with the new
+       signal pairs (CI run of e0e6e96). On commit aa3d9a4 every crossing and code
        settles within 199.85 us (ss, 85 C, code 0) with its envelope at
        most 117.8 mV.
      - Rows ``start_overshoot`` at tt, ss and ff; ``crossing_settle`` and

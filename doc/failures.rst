@@ -399,8 +399,9 @@ Ring runs with the logic took 1.7 times as long
    It is not used.
 
    The cause was found later. ngspice lowers the truncation tolerance from
-   7 to 1 whenever a deck holds XSPICE devices, and says so only when the
-   option xtrtol is given. A 150 us ring run at tt with one idle adc_bridge
+   7 to 1 whenever a deck holds XSPICE devices, and says so in a single
+   line of the run log ("Reducing trtol to 1 for xspice 'A' devices"),
+   which had gone unread. A 150 us ring run at tt with one idle adc_bridge
    and nothing else of the logic took 2517 steps, 451 of them rejected,
    and 13,981 Newton iterations, against 1694 steps, 42 rejected and 6279
    iterations with no XSPICE device at all. The logic's devices are bridges

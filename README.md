@@ -81,8 +81,7 @@ While EN is low every bias line into the blocks is pulled to VDD and every
 DAC bit line to VSS, so no mirror is left with its gate on a node that only
 leakage holds. The integrator's plates and VCTL are pulled to VSS, the kick's
 delay capacitor is discharged, and every section's z+ is tied to its z- and
-pulled to VSS, so the outputs rest within a few tens of microvolts of VSS.
-The supply current is then leakage (row idd_en_low, printed at tt, ss and
+pulled to VSS, so no z node is left to leakage. The supply current is then leakage (row idd_en_low, printed at tt, ss and
 ff).
 
 When EN rises the sequence is the same after any time low, so every wake is
@@ -175,8 +174,9 @@ datasheet. One is missed and listed in `signoff/pending`:
 Two own rows now stand close to their limits. The start at ff and code 127
 peaks at 118.6 mV, because the new signal pairs no longer compress the ring
 gain as the amplitude passes 100 mV (`doc/failures.rst`, Signal pairs). The
-restart bench peaks at 117.3 mV at ss when EN falls, because the z
-pull-downs take the common mode down while the ring still runs
+restart bench peaks at 117.3 mV at ss in the cycles after EN falls, which
+we trace to the z pull-downs taking the common mode down while the ring
+still runs
 (`doc/failures.rst`, "Disable transient of the z pull-downs").
 
 The drawn section passes the kit's DRC decks (KLayout and Magic's full
