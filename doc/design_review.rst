@@ -454,3 +454,24 @@ every other block from its schematic.
        most 117.8 mV.
      - Rows ``start_overshoot`` at tt, ss and ff; ``crossing_settle`` and
        ``crossing_overshoot`` at every crossing and code.
+
+Later findings
+--------------
+
+Cases found after the margins work, each with the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A short RST_N pulse with EN and TRIM low left CODE and DONE unknown
+       in Icarus.
+     - risks ``logic_reset``
+     - The reference domain's reset also clears the search.
+     - Reset test, second copy (``logic_reset``).

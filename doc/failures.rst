@@ -457,6 +457,20 @@ The model's trim run never reached DONE
    after 1 ns. The transistor deck is not affected, because d_cosim hands
    the logic its inputs as changes from x.
 
+Unknown CODE and DONE after a short reset with EN low
+   With EN and TRIM low from time zero, a RST_N pulse of 4 us before the
+   first reference edge, and EN and TRIM raised inside it, Icarus held CODE
+   and DONE at X through the pulse and in all 40 reference cycles after it.
+   The search's clear (RST_N and EN and TRIM) was already low when RST_N
+   fell, so it had no falling edge, and the search flops were never
+   cleared. Gates are not affected, because their clears act on the level.
+   The search flops now also take the reference domain's reset, which RST_N
+   clears on its own falling edge, and the reset test runs this case as a
+   second copy of the logic (``logic`` bench, ``reset_unknown = 0``; 8 with
+   the old logic). Taking RST_N itself into the search's clear also removed
+   the X, but let the search step once in Icarus while its synchroniser was
+   still unknown, one reference cycle early.
+
 Margins
 -------
 

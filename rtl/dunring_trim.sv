@@ -77,7 +77,9 @@ module dunring_trim (
   // The search is held in reset while EN, TRIM or RST_N is low, so a drop of
   // any length aborts it at once and a new search starts from scratch when
   // both return. The gate sees only pins, and its output can fall only when
-  // one of them does.
+  // one of them does. The reference domain's reset also clears the search,
+  // because a RST_N pulse taken while EN or TRIM is already low gives the
+  // synchroniser no falling edge in simulation.
   logic       search_clear_n;
   logic [1:0] search_reset;
   logic       search_rst_n;
@@ -88,7 +90,7 @@ module dunring_trim (
     if (!search_clear_n) search_reset <= 2'b00;
     else                 search_reset <= {search_reset[0], 1'b1};
 
-  assign search_rst_n = search_reset[1];
+  assign search_rst_n = search_reset[1] & clock_rst_n;
 
   // COUNT SYNCHRONISER
   logic [10:0] gray_meta;

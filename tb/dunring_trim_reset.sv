@@ -26,6 +26,55 @@ module dunring_trim_reset;
   always #(CLOCK_HALF_NS) if (clocks_on) clk32k = ~clk32k;
   always #(SLICE_HALF_NS) if (clocks_on) slice = ~slice;
 
+  // SHORT RESET WITH EN AND TRIM LOW
+  // A second instance starts with EN and TRIM low and takes a RST_N pulse
+  // shorter than a reference period, before the first reference edge, with
+  // EN and TRIM rising inside the pulse. None of its search clears sees a
+  // falling edge.
+  logic       short_clk32k = 1'b0;
+  logic       short_slice  = 1'b0;
+  logic       short_rst_n  = 1'b1;
+  logic       short_en     = 1'b0;
+  logic       short_trim   = 1'b0;
+  logic [6:0] short_code;
+  logic       short_done;
+  logic [7:0] short_unknown = '0;
+
+  dunring_trim short_dut (
+    .clk32k(short_clk32k), .rst_n(short_rst_n), .en(short_en), .trim(short_trim),
+    .slice(short_slice), .code_in(7'd64), .code(short_code), .done(short_done)
+  );
+
+  initial begin
+    #7200;
+    forever #(CLOCK_HALF_NS) short_clk32k = ~short_clk32k;
+  end
+  always #(SLICE_HALF_NS) short_slice = ~short_slice;
+
+  task automatic short_sample(input string when);
+    logic [7:0] outputs;
+    outputs = {short_done, short_code};
+    for (int i = 0; i < 8; i++)
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
+        if (!short_unknown[i]) $display("unknown output bit %0d %s (short reset)", i, when);
+        short_unknown[i] = 1'b1;
+      end
+  endtask
+
+  initial begin
+    #3000 short_rst_n = 1'b0;
+    #1 short_sample("in a short reset with EN and TRIM low");
+    #1999 short_en = 1'b1;
+    short_trim = 1'b1;
+    #1 short_sample("in a short reset after EN and TRIM rise");
+    #1999 short_rst_n = 1'b1;
+    #1 short_sample("at release of a short reset");
+    repeat (40) begin
+      @(posedge short_clk32k);
+      #1 short_sample("after a short reset");
+    end
+  end
+
   task automatic sample(input string when);
     logic [7:0] outputs;
     outputs = {done, code};
@@ -78,7 +127,7 @@ module dunring_trim_reset;
     #1 sample("after a window with the ring stopped");
     release slice;
 
-    $display("reset_unknown = %0d", $countones(unknown));
+    $display("reset_unknown = %0d", $countones(unknown) + $countones(short_unknown));
     $finish;
   end
 

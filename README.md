@@ -284,11 +284,18 @@ follow CODE_IN while the search is held off. The next search must take the
 full 1070 to 1078 reference cycles and find the code of the first search.
 The bench prints `failures`, the number of checks that failed.
 
-The reset test (`tb/dunring_trim_reset.sv`) keeps every input known, applies
-RST_N with the clocks stopped and then running, releases it, and prints
-`reset_unknown`, the number of output bits seen as X or Z. Note that reset
-is applied as a falling edge, because a level held low from time zero never
-triggers an asynchronous reset in simulation.
+The reset test (`tb/dunring_trim_reset.sv`) keeps every input known and
+runs two copies of the logic. The first starts with EN and TRIM high,
+applies RST_N with the clocks stopped and then running, and releases it.
+The second starts with EN and TRIM low and CODE_IN at 64, takes a RST_N
+pulse of 4 us before the first reference edge, with EN and TRIM rising
+inside it, and is watched through the pulse and 40 reference cycles after
+it. The test prints `reset_unknown`, the number of output bits of both
+copies seen as X or Z. Note that a reset held low from time zero never
+triggers an asynchronous clear in simulation, so RST_N falls after time
+zero in both cases. The search domain is also cleared by the reference
+domain's reset, because a RST_N pulse taken while EN or TRIM is low gives
+the search's own clear no falling edge.
 
 The planted fault `tests/faults/gray_to_binary_bit.patch` breaks one bit of
 the Gray-to-binary conversion. On a patched copy of commit 8e437bf the
