@@ -197,10 +197,9 @@ EN after any time low is the same cold start (bench ``restart``). With EN
 low the supply current is leakage only (row ``idd_en_low``).
 
 EN must rise after the supply is inside its range. The preset and kick act
-once, while the supply is still rising if EN is tied high. On a 1 ms supply
-ramp with EN tied high at ss and 85 C, PRE fell at 1.33 V and the ring
-overshot to 151 mV before the loop pulled it back (review run on commit
-990719d, not repeated on this circuit).
+once, while the supply is still rising if EN is tied high, and a start
+while the supply ramps overshoots before the loop pulls the amplitude
+back.
 
 With EN and TRIM both high the trim logic searches for the code itself. It
 waits 16 reference cycles for the amplitude to settle, then tries each DAC
@@ -208,8 +207,12 @@ bit from the MSB, counting ring cycles over 128 reference cycles against
 391 (100.1 kHz). A last count at code + 1 picks the nearer of the two codes.
 DONE rises 1074 reference cycles (about 33 ms) after EN and TRIM are both
 high, and CODE then holds the code found, which can be stored and applied
-later through CODE_IN with TRIM low. A drop of EN, TRIM or RST_N clears DONE
-at once, puts CODE_IN on CODE, and a new search starts from scratch.
+later through CODE_IN with TRIM low. A stored or held code gives 100 kHz
+only near the supply and temperature at which the search ran, because the
+frequency at a fixed code follows temperature and supply (the mid-code
+column under Reference current). Run the search again after either has
+moved. A drop of EN, TRIM or RST_N clears DONE at once, puts CODE_IN on
+CODE, and a new search starts from scratch.
 
 Figures
 -------
@@ -337,9 +340,10 @@ What was not run
   percentage point.
 - The noise estimate was run at tt only. No phase noise or jitter of the
   ring was simulated.
-- The supply ramp with EN tied high was run once, on commit 990719d, and
-  not repeated on this circuit. A 20 us EN pulse low is the restart bench
-  in CI; shorter pulses were not run.
+- No bench starts the ring with EN tied high during a supply ramp. Such a
+  start overshoots, so EN must rise after the supply is inside its range.
+  A 20 us EN pulse low is the restart bench in CI; shorter pulses
+  were not run.
 - Only the ring section is drawn and extracted. Every other block is
   simulated from its schematic with estimated wire loads.
 - The trim logic runs as RTL in Icarus beside the transistors. Its gate

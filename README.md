@@ -234,7 +234,11 @@ the two codes lies nearer 391, and a tie keeps the lower code. Code 0 is
 never counted, so when every bit is cleared its count is taken as 391 and
 code 0 is kept. DONE rises 1074 reference cycles (33 ms) after EN and TRIM
 are both high. CODE shows the trial code during the search and holds the
-found code while EN and TRIM stay high.
+found code while EN and TRIM stay high. A stored or held code gives 100 kHz
+only near the supply and temperature at which the search ran, because the
+frequency at a fixed code follows temperature and supply (the mid-code
+frequencies in the datasheet's Reference current section). Run the search
+again after either has moved.
 
 EN, TRIM and RST_N hold the search in reset through a reset synchroniser. A
 drop of any of them, however short, clears DONE at once and puts CODE_IN on
