@@ -3,7 +3,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 AT_FLAG := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-BENCHES := ring restart enlow ring_ceiling ring_floor section section_thd section_loaded cmfb ota ota_preset peakdet preset model
+BENCHES := ring restart enlow ring_ceiling ring_floor section section_thd section_loaded cmfb ota ota_preset peakdet preset model loop
 
 .PHONY: $(BENCHES) deps test check pending clean layout crossings crossings-mismatch trim logic flow
 

@@ -12,8 +12,9 @@ module dunring_model (
 
   localparam int DAC = 9;                         // dac runs along the code axis
   localparam int CURVE = 8;                       // section runs along the bias axis
-  localparam int GROWTH = 7;                      // envelope runs along VCTL
+  localparam int GROWTH = 9;                      // envelope runs along VCTL
   localparam real STEP_US = 0.5;                  // envelope and loop update
+  localparam int DELAY_STEPS = 16;                // longest delay the loop takes, in steps
 
   // PARAMETERS, written by the model bench from block runs at one corner
   real bias_base_na;                              // dac: section bias at code 0
@@ -28,6 +29,7 @@ module dunring_model (
   real loop_kp_v_per_mv;                          // detector and PI: proportional gain
   real loop_ki_v_per_mv_us;                       // detector and PI: integral gain
   real loop_tau_us;                               // detector and PI: low-pass ahead of the integrator
+  real loop_delay_us;                             // detector and PI: delay
   real amp_set_mv;                                // detector: balance amplitude
   real vctl_preset_v;                             // loop filter: VCTL while PRE is high
   real vctl_min_v;                                // loop filter: lower clamp
@@ -89,7 +91,7 @@ module dunring_model (
   endfunction
 
   // LOOP GAIN AND PHASE MARGIN
-  // T(s) = (kp + ki/s) / (1 + s tau) * (dsigma/dVCTL) * A / s, with s in rad/us
+  // T(s) = (kp + ki/s) e^(-s delay) / (1 + s tau) * (dsigma/dVCTL) * A / s, with s in rad/us
   function automatic real growth_slope(input real f);
     real v0;
     v0 = settled_vctl();
@@ -112,7 +114,8 @@ module dunring_model (
       else high = w;
     end
     w = $sqrt(low * high);
-    return ($atan2(w * loop_kp_v_per_mv, loop_ki_v_per_mv_us) - $atan(w * loop_tau_us)) * 180.0 / 3.141592653589793;
+    return ($atan2(w * loop_kp_v_per_mv, loop_ki_v_per_mv_us) - $atan(w * loop_tau_us) - w * loop_delay_us)
+           * 180.0 / 3.141592653589793;
   endfunction
 
   function automatic real crossover_khz(input real f);
@@ -151,6 +154,7 @@ module dunring_model (
       else if (key == "loop_kp_v_per_mv") begin check_count(key, count, 1); loop_kp_v_per_mv = v[0]; end
       else if (key == "loop_ki_v_per_mv_us") begin check_count(key, count, 1); loop_ki_v_per_mv_us = v[0]; end
       else if (key == "loop_tau_us") begin check_count(key, count, 1); loop_tau_us = v[0]; end
+      else if (key == "loop_delay_us") begin check_count(key, count, 1); loop_delay_us = v[0]; end
       else if (key == "amp_set_mv") begin check_count(key, count, 1); amp_set_mv = v[0]; end
       else if (key == "vctl_preset_v") begin check_count(key, count, 1); vctl_preset_v = v[0]; end
       else if (key == "vctl_min_v") begin check_count(key, count, 1); vctl_min_v = v[0]; end
@@ -162,7 +166,9 @@ module dunring_model (
       seen++;
     end
     $fclose(fd);
-    if (seen != 19) $fatal(1, "model: %0d of 19 parameters in %s", seen, path);
+    if (seen != 20) $fatal(1, "model: %0d of 20 parameters in %s", seen, path);
+    if (loop_tau_us < 0.0 || loop_delay_us < 0.0 || loop_delay_us > DELAY_STEPS * STEP_US)
+      $fatal(1, "model: loop_tau_us %f or loop_delay_us %f out of range", loop_tau_us, loop_delay_us);
   endtask
 
   function automatic void check_count(input string key, input int count, input int values);
@@ -172,7 +178,9 @@ module dunring_model (
   // ENVELOPE AND LOOP
   real vctl_v;                                    // steering of the negative conductance
   real integral_v;                                // integrator, VCTL less its preset
-  real error_mv;                                  // detector error after its low-pass
+  real lagged_mv;                                 // detector error after its low-pass
+  real error_mv;                                  // and after the delay
+  real history_mv [DELAY_STEPS + 1];              // lagged error at the last steps, newest first
   realtime enabled_at;
 
   initial begin
@@ -180,11 +188,28 @@ module dunring_model (
     amp_mv = 0.0;
     vctl_v = vctl_min_v;
     integral_v = 0.0;
+    lagged_mv = 0.0;
     error_mv = 0.0;
+    foreach (history_mv[k]) history_mv[k] = 0.0;
     f_khz = 0.0;
   end
 
   always @(posedge en) enabled_at = $realtime;
+
+  // DELAY OF THE DETECTOR, OTA AND PI NETWORK
+  // The newest value goes in front, and the output is read between the two steps that
+  // straddle the delay.
+  function automatic real delayed(input real value);
+    real steps, share;
+    int i;
+    for (int k = DELAY_STEPS; k > 0; k--) history_mv[k] = history_mv[k - 1];
+    history_mv[0] = value;
+    steps = loop_delay_us / STEP_US;
+    i = int'($floor(steps));
+    share = steps - i;
+    if (i >= DELAY_STEPS) return history_mv[DELAY_STEPS];
+    return history_mv[i] * (1.0 - share) + history_mv[i + 1] * share;
+  endfunction
 
   always begin
     #(STEP_US * 1us);
@@ -193,15 +218,21 @@ module dunring_model (
       amp_mv = 0.0;
       vctl_v = vctl_min_v;
       integral_v = 0.0;
+      lagged_mv = 0.0;
       error_mv = 0.0;
+      foreach (history_mv[k]) history_mv[k] = 0.0;
     end else if ($realtime - enabled_at < preset_us * 1us) begin
       amp_mv = kick_mv;
       vctl_v = vctl_preset_v;
       integral_v = 0.0;
+      lagged_mv = 0.0;
       error_mv = 0.0;
+      foreach (history_mv[k]) history_mv[k] = 0.0;
     end else begin
       amp_mv = amp_mv * $exp(growth_at(vctl_v, f_khz) * STEP_US);
-      error_mv += (amp_mv - amp_set_mv - error_mv) * STEP_US / loop_tau_us;
+      if (loop_tau_us > 0.0) lagged_mv += (amp_mv - amp_set_mv - lagged_mv) * (1.0 - $exp(-STEP_US / loop_tau_us));
+      else lagged_mv = amp_mv - amp_set_mv;
+      error_mv = delayed(lagged_mv);
       integral_v -= loop_ki_v_per_mv_us * error_mv * STEP_US;
       vctl_v = vctl_preset_v + integral_v - loop_kp_v_per_mv * error_mv;
 

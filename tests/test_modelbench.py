@@ -129,3 +129,139 @@ def test_parse_dac_needs_every_code():
     assert found[64][0] == pytest.approx(300.0)
     with pytest.raises(modelbench.BenchError):
         modelbench.parse_dac(output, [0, 64, 127])
+
+
+# CONTROLLER FIT WITH A DELAY
+
+def controller_delay(kp, ki, tau, delay, freq):
+    s = 2j * np.pi * freq * 1e-6
+    return -(kp + ki / s) * np.exp(-s * delay) / (1 + s * tau) * 1e3
+
+
+def test_fit_controller_delay_recovers_its_parameters():
+    freq = np.logspace(1, 5, 201)
+    kp, ki, tau, delay = modelbench.fit_controller_delay(freq, controller_delay(4e-3, 5e-5, 1.5, 2.0, freq))
+    assert kp == pytest.approx(4e-3, rel=1e-3)
+    assert ki == pytest.approx(5e-5, rel=1e-3)
+    assert tau == pytest.approx(1.5, rel=1e-2)
+    assert delay == pytest.approx(2.0, abs=1e-6)
+
+
+def test_fit_controller_delay_phase_near_crossover():
+    # One pole fitted over the same band misses the delay's lag at 40 kHz; the delay fit keeps it.
+    freq = np.logspace(1, 5, 201)
+    measured = controller_delay(4e-3, 5e-5, 0.5, 2.25, freq)
+    fitted = modelbench.controller_model(freq, *modelbench.fit_controller_delay(freq, measured))
+    kp, ki, tau = modelbench.fit_controller(freq, measured)
+    one_pole = controller(kp, ki, tau, freq)
+    i = np.argmin(abs(freq - 40e3))
+    assert math.degrees(np.angle(fitted[i] / measured[i])) == pytest.approx(0.0, abs=0.5)
+    assert abs(math.degrees(np.angle(one_pole[i] / measured[i]))) > 5.0
+
+
+def test_model_loop_matches_the_table_margin():
+    freq = np.geomspace(100.0, 1e6, 2001)
+    kc = controller_delay(4e-3, 5e-5, 1.0, 2.0, freq)
+    table = modelbench.table_phase_margin(freq, kc, 0.4, 100.0)
+    model = modelbench.crossing(freq, modelbench.model_loop(freq, 4e-3, 5e-5, 1.0, 2.0, 0.4, 100.0))
+    assert model[0] == pytest.approx(table[0], abs=0.01)
+    assert model[1] == pytest.approx(table[1], rel=1e-4)
+
+
+# DETECTOR BALANCE
+
+def test_parse_balance_interpolates_the_zero():
+    output = "BALANCE 95.0 0.400 0.402\nBALANCE 100.0 0.401 0.402\nBALANCE 105.0 0.403 0.402\n"
+    assert modelbench.parse_balance(output) == pytest.approx(102.5)
+
+
+def test_parse_balance_in_any_order():
+    output = "BALANCE 105.0 0.403 0.402\nBALANCE 95.0 0.400 0.402\nBALANCE 100.0 0.401 0.402\n"
+    assert modelbench.parse_balance(output) == pytest.approx(102.5)
+
+
+def test_parse_balance_fails_without_a_zero_or_on_garble():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.parse_balance("BALANCE 95.0 0.400 0.402\nBALANCE 100.0 0.401 0.402\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.parse_balance("BALANCE 95.0 0.400 0.402\nBALANCE 100.0 nan? 0.402\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.parse_balance("")
+
+
+# LOOP GAIN BY INJECTION
+
+def test_tone_response_reads_amplitude_and_phase():
+    time = np.arange(0, 700e-6, 20e-9)
+    signal = 0.3 + 2e-3 * np.cos(2 * np.pi * 12e3 * time - 0.5) + 1e-3 * np.cos(2 * np.pi * 24e3 * time + 1.0)
+    found = modelbench.tone_response(time, signal, [12e3, 24e3, 16e3], 350e-6, 250e-6)
+    reference = np.exp(2j * np.pi * np.array([12e3, 24e3]) * 350e-6)
+    assert abs(found[0]) == pytest.approx(2e-3, rel=1e-3)
+    assert abs(found[1]) == pytest.approx(1e-3, rel=1e-3)
+    assert np.angle(found[0] / reference[0]) == pytest.approx(-0.5, abs=1e-3)
+    assert np.angle(found[1] / reference[1]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(found[2]) < 1e-6
+
+
+def test_tone_response_window_outside_record():
+    time = np.arange(0, 500e-6, 20e-9)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.tone_response(time, np.zeros_like(time), [4e3], 350e-6, 250e-6)
+
+
+def loop_record(gain_of, amp=0.1):
+    """Series injection into a loop of known gain: the sections see inj/(1 + T), the filter -T inj/(1 + T)."""
+    time = np.arange(0, 650e-6, 20e-9)
+    filter_side = np.full_like(time, 0.45)
+    ring_side = np.full_like(time, 0.45)
+    for k, tone in enumerate(modelbench.LOOP_TONES_HZ):
+        t = gain_of(tone)
+        phasor = 0.7e-3 * np.exp(1j * 0.3 * k) / (1 + t)
+        wave = np.exp(2j * np.pi * tone * time)
+        ring_side = ring_side + np.real(phasor * wave)
+        filter_side = filter_side + np.real(-t * phasor * wave)
+    d1 = amp * np.sin(2 * np.pi * 100e3 * time)
+    return {"time": time, "d1": d1, "d4": d1, "vlf": filter_side, "vring": ring_side,
+            "vdiff": np.zeros_like(time)}
+
+
+def test_circuit_loop_recovers_a_known_loop():
+    def gain_of(f):
+        s = 2j * np.pi * f * 1e-6
+        return 0.15 * (1 + 0.02 / s) / (s * (1 + 3.0 * s))
+    loop, amp_mv = modelbench.circuit_loop(loop_record(gain_of))
+    expected = np.array([gain_of(f) for f in modelbench.LOOP_TONES_HZ])
+    assert np.allclose(loop, expected, rtol=1e-3)
+    assert amp_mv == pytest.approx(100.0, rel=1e-3)
+    margin, crossover = modelbench.crossing(modelbench.LOOP_TONES_HZ, loop)
+    fine = np.geomspace(2e3, 60e3, 4001)
+    exact = modelbench.crossing(fine, np.array([gain_of(f) for f in fine]))
+    assert margin == pytest.approx(exact[0], abs=1.0)
+    assert crossover == pytest.approx(exact[1], rel=0.03)
+
+
+def test_circuit_loop_twice_the_gain_moves_the_crossover():
+    def gain_of(f):
+        s = 2j * np.pi * f * 1e-6
+        return 0.15 * (1 + 0.02 / s) / (s * (1 + 3.0 * s))
+    _, low = modelbench.crossing(modelbench.LOOP_TONES_HZ, modelbench.circuit_loop(loop_record(gain_of))[0])
+    _, high = modelbench.crossing(modelbench.LOOP_TONES_HZ,
+                                  modelbench.circuit_loop(loop_record(lambda f: 2 * gain_of(f)))[0])
+    assert high / low > 1.5
+
+
+def test_circuit_loop_needs_a_running_ring():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.circuit_loop(loop_record(lambda f: 1.0 / (1e-4 * f), amp=0.005))
+
+
+def test_read_loop_record_missing_or_garbled(tmp_path):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_loop_record(tmp_path / "none.dat")
+    path = tmp_path / "loop.dat"
+    path.write_text(" ".join(modelbench.LOOP_COLUMNS) + "\n" + "0 1 2 3 4 5\n" * 2 + "1 1 2 x 4 5\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_loop_record(path)
+    path.write_text("time d1 d4 vlf vdiff vring\n" + "".join(f"{k} 1 2 3 4 5\n" for k in range(200)))
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_loop_record(path)
