@@ -2,10 +2,10 @@
 
 * PI NETWORK
 XRIN VDET PIN VSS sky130_fd_pr__res_high_po w=0.35 l=3336 $ 3.6 MOhm, scaled with the detector slope, fast enough for the start at ff and high codes
-XRZ VCTL PZ VSS sky130_fd_pr__res_high_po w=0.35 l=5000 $ 5 MOhm, zero at 3.2 kHz with 10 pF
-XCZ VCTL PZ sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, cancels the pole of the OTA's input gates on PIN
-XCI1 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF in two, the integral path that ends the start-up overshoot
-XCI2 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRZ VCTL PZ VSS sky130_fd_pr__res_high_po w=0.35 l=4000 $ 4 MOhm, zero at 5 kHz with 8 pF
+XCZ VCTL PZ sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, rolls the proportional path off above 300 kHz against the detector's ripple
+XCI1 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3 $ 8 pF in two, the integral path that ends the start-up overshoot
+XCI2 PZ PIN sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
 
 * PRESET
 * While PRE is high the OTA follows VREP and the capacitor's far plate sits on VPRE, its own

@@ -25,6 +25,6 @@ XM10 OUT STAGE1 fc VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=1
 XM11 fc dm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * COMPENSATION
-XR1 OUT cz VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XC1 cz STAGE1 sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.5 pF, for the margin against the larger mirror's pole
+XR1 OUT cz VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 290 kOhm, puts the zero ahead of the mirror's pole
+XC1 cz STAGE1 sky130_fd_pr__cap_mim_m3_1 w=35.8 l=35.8 $ 2.5 pF, for the amplitude loop's phase at 30 to 50 kHz
 .ends

@@ -3,8 +3,11 @@
 * BIAS
 XM1 IDET IDET hb VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 1 uA from IDET
 XRB1 VDD hb VSS sky130_fd_pr__res_high_po w=0.35 l=154 $ 150 kOhm, 0.15 V of degeneration as on every tail
-XM2 sq IDET hsq VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squarer tail, 0.6 uA
-XRB2 VDD hsq VSS sky130_fd_pr__res_high_po w=0.35 l=256 $ 250 kOhm
+* The squarer tail runs at a lower current density than the diode, so the difference of their
+* gate-source voltages adds to the drop on XRB2 and the tail current rises with temperature.
+* That takes part of the squarer's gain rise at -40 C out of the amplitude loop's gain.
+XM2 sq IDET hsq VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ squarer tail
+XRB2 VDD hsq VSS sky130_fd_pr__res_high_po w=0.35 l=700 $ 680 kOhm
 
 * INPUT PAIRS
 * Each pair has one tail and split source degeneration, so a tail error moves only
@@ -112,9 +115,10 @@ XM50 VREP r4n sq sq sky130_fd_pr__pfet_01v8 w=5 l=5.4 ad=1.45 as=1.45 pd=10.58 p
 
 * OUTPUT LOADS
 * Pair offsets leave a ripple at the ring frequency on VDET, which the PI's proportional path
-* would pass on to VCTL. The capacitors filter it with a pole near 80 kHz for the difference.
-XCDET VDET VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF
-XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* would pass on to VCTL. The capacitors filter it, and 1.5 pF keeps their pole for the
+* difference above the amplitude loop's crossover at ss and 1.98 V.
+XCDET VDET VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.5 pF
+XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
 XR33 VDET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1450
 XR34 VREP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1450
 * The shunt lowers the differential gain by 0.6 and lifts the differential pole, for the

@@ -459,6 +459,8 @@ Later findings
 --------------
 
 Cases found after the margins work, each with the run that covers it now.
+The figures of P2 come from the runs named in Design failures, section
+Amplitude loop margin.
 
 .. list-table::
    :header-rows: 1
@@ -475,3 +477,10 @@ Cases found after the margins work, each with the run that covers it now.
      - risks ``logic_reset``
      - The reference domain's reset also clears the search.
      - Reset test, second copy (``logic_reset``).
+   * - P2
+     - Loop margin 21.3 degrees on transistors at ss, 1.98 V; model read
+       50.3.
+     - blocks ``amp_loop_pm``
+     - Temperature-rising squarer tail, Rz 4 MOhm with 8 pF, faster OTA,
+       1.5 pF loads; model fitted at balance.
+     - Bench ``loop``.

@@ -745,3 +745,56 @@ Disable transient of the z pull-downs
    2.7 mV. Their strength moved the figure both ways, which points at
    them. Holding the pull-downs off until the ring hold has tied z+ to z-
    is the way left.
+
+Amplitude loop margin
+---------------------
+
+Figures in this part come from ``signoff sim signoff/dunring.toml loop``
+and ``signoff sim`` runs of the ring and restart benches on the working
+tree, and from development decks: the core from enable at the named code
+(``benches/ring_code.sp`` run alone), and the loop's transfer rebuilt from
+the ring's measured envelope response and AC runs of the controller deck
+with changed cells, which read within 1 degree of the injection runs on
+the same cells.
+
+Loop margin at ss and 1.98 V
+   The loop bench on the circuit of commit 2bbead0 gave 57.1, 33.7 and
+   63.2 degrees at tt, ss and ff, and 21.3 degrees at 37.9 kHz at ss with
+   1.98 V and -40 C, against 50.3 degrees at ss on the old model. The
+   detector's gain per volt of amplitude is 0.69, 1.34, 2.22 and 2.85 at
+   ff, tt, ss and ss with 1.98 V, so the crossover moved from 6.5 kHz at
+   ff to 37.9 kHz, where three lags had grown: the 0.25 pF across Rz,
+   which rolls the proportional path off from 127 kHz, the OTA's own
+   bandwidth in the PI network, and the detector's output pole near
+   80 kHz. Taking phase from those three alone raised the margin at ss
+   and 1.98 V to 50.9 degrees (no Cz, 2.5 pF Miller capacitor with
+   290 kOhm, 1.1 pF on VDET and VREP), but VCTL then carried about three
+   times the detector's ripple at the ring frequency, and ten mismatch
+   samples at ss reached 1.79% THD, mostly second harmonic, against the
+   0.84% of the CI run of e0e6e96. The margin and the ripple traded almost
+   one for one over 27 such combinations. Lowering the proportional gain
+   instead (Rz of 3.5 MOhm, with Cz 0.12 pF, the faster OTA and 1.5 pF)
+   put the start at ff and code 127 over its row, 122.6 mV. The PI network at half its impedances (Rin 1.8 MOhm, Rz
+   2.5 MOhm, 20 pF, with no Cz and the OTA at twice its current) loaded
+   the detector, and the start at ss, 85 C and code 0 took 208.5 us. Twice the OTA's current gave 422.8 mV on the
+   upper clamp at ss and 48.9 dB of DC gain at ff, against the rows'
+   400 mV and 50 dB, and two more microamps. Removing the 4.5 MOhm shunt
+   with Rin halved raised the loop gain by 20 to 30%.
+
+   The fix takes the loop gain down where it is high and the phase up
+   only in part. The squarer's tail is now a wide device at a lower
+   current density than the detector's diode, so their gate-source
+   difference adds to the drop on its 680 kOhm and the tail current rises
+   with temperature (0.47, 0.60 and 0.68 uA at ss, tt and ff against
+   0.54, 0.62 and 0.63 uA). The detector's gain then falls 15% at ss and
+   1.98 V and rises 8% at ff. Rz is 4 MOhm with 8 pF, so the integral
+   gain rises by a quarter while the proportional gain falls by a fifth,
+   Cz is 0.12 pF, the Miller capacitor 2.5 pF with 290 kOhm, and VDET and
+   VREP carry 1.5 pF each. The loop bench gives 66.3, 58.0 and 58.9
+   degrees at tt, ss and ff and 52.5 degrees at ss with 1.98 V, with the
+   model within 3.3 degrees and its loop gain 0.92 to 0.96 times the
+   transistors'. The ripple on VCTL at 100 to 123 kHz is 1.6 to 1.8 times
+   the old. The start at ff and code 127 peaks at 118.9 mV (119.2 mV
+   before), the start at ss, 85 C and code 0 settles in 172.3 us (187.4 us
+   before), and the restart bench peaks at 118.1 mV at ss (117.3 mV in the
+   CI run of e0e6e96).

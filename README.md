@@ -33,7 +33,7 @@ frequency.
 | Ring section | `cells/vdba.sp`, drawn by `layout/vdba.tcl` | Two lvt PMOS pairs into a folded cascode, 2 pF MIM coupling capacitors from each input to the opposite z node, NMOS followers to w with fixed and code-scaled sinks, CMFB with common-mode bypass capacitors, a loss pair and a VCTL-steered cross-coupled pair, every tail a unit of ISEC |
 | Ring | `cells/ring.sp` | Four sections and the crossed closing wire |
 | Bias and DAC | `cells/dac.sp` (written by `cells/dac.py`) | IREF mirrors, the 7-bit binary-weighted DAC over 24 LSB, the res_high_po string for VCM and the four setpoint taps; while EN is low every bias line is pulled to VDD and every bit line to VSS |
-| Detector | `cells/peakdet.sp` | A degenerated PMOS pair per output into resistor loads, then a shared-tail squarer that compares the four outputs with four replica pairs driven as the ring's outputs stand at one instant |
+| Detector | `cells/peakdet.sp` | A degenerated PMOS pair per output into resistor loads, then a shared-tail squarer that compares the four outputs with four replica pairs driven as the ring's outputs stand at one instant; the squarer's tail current rises with temperature, which holds down the loop gain at -40 C |
 | OTA | `cells/ota.sp` | Two-stage Miller OTA, the integrator of the amplitude loop; its first stage's output goes to the loop filter's hold |
 | Loop filter | `cells/loopfilter.sp` | PI network, the preset with its own buffered level, an upper VCTL clamp that copies the steering pair, a lower clamp, a switch that holds the integrator while the upper clamp has the OTA's output, and a reset of the integrator and VCTL while EN is low |
 | Slicer | `cells/slicer.sp` | Continuous-time comparator with about 10 mV of hysteresis on out4 |
@@ -211,7 +211,7 @@ Every feedback loop that the benches can break is shown stable: the Miller
 OTA in unity feedback (`ota`) and as the preset follower (`ota_preset`),
 each section's common-mode loop (`cmfb`), and the common mode around the
 four sections (`cm_ring_gain`). The amplitude loop's margin is taken on the
-model (`amp_loop_pm`). No block is self-biased; all bias comes from IREF
+model (`amp_loop_pm`) and on transistors by injection at VCTL (`loop`). No block is self-biased; all bias comes from IREF
 through the DAC.
 
 ## Trim logic
@@ -352,9 +352,12 @@ for transistors, such as the 33 ms trim search. It reads like its equations:
   is scaled with the frequency in use.
 - The detector, OTA and PI network act as VCTL = VPRE - (kp e + ki
   integral of e), where e is the amplitude error behind a low-pass of time
-  constant tau, and VCTL is held between its clamps.
-- The loop gain is T(s) = (kp + ki/s)/(1 + s tau) (dsigma/dVCTL) A/s, and
-  its phase margin is the model's `amp_pm_deg`.
+  constant tau and a delay, and VCTL is held between its clamps. A is the
+  amplitude at which the detector balances its replica, not the designed
+  100 mV.
+- The loop gain is T(s) = (kp + ki/s) exp(-s delay)/(1 + s tau)
+  (dsigma/dVCTL) A/s, with dsigma/dVCTL taken 20 mV either side of the
+  settled VCTL, and its phase margin is the model's `amp_pm_deg`.
 - SLICE toggles every half period while the amplitude is above the slicer's
   hysteresis.
 
@@ -365,8 +368,9 @@ supplies:
 | Parameter | Block run |
 |---|---|
 | bias at code 0, each bit's share, compression at codes 0 to 127 in steps of 16 | the DAC alone, loaded by the sections' bias diodes |
-| frequency at 8 bias points, envelope growth at 7 VCTL points | one extracted section in place with the next one as its load, AC, 56 + 7 runs |
-| kp, ki, tau, VPRE | detector, OTA and loop filter with the ring's outputs held at one instant and their amplitude modulated, AC, fitted from 10 Hz to 30 kHz |
+| frequency at 8 bias points, envelope growth at 9 VCTL points | one extracted section in place with the next one as its load, AC, 56 + 7 runs, then 2 runs 20 mV either side of the settled VCTL |
+| A, the balance amplitude | detector, OTA and loop filter with the ring's outputs held at one instant, DC, amplitude stepped from 70 to 140 mV |
+| kp, ki, tau, delay, VPRE | the same circuit at the balance amplitude with the amplitude modulated, AC, fitted from 10 Hz to 100 kHz |
 | VCTL clamps | the same circuit with the amplitude 30% low and 30% high |
 | PRE length | the kick alone from EN |
 
@@ -378,8 +382,20 @@ search found. It prints `amp_pm_deg`, `f_trim_khz` (model at the code found),
 `f_code_khz` (transistors at the code found), `f_error_pct` (model against
 transistors at both codes) and `thd_trimmed_pct` for each output at the code
 found. It also prints the margin taken straight from the AC data of the
-controller run (`amp_pm_table_deg`), which agrees with the model's within
-5 degrees.
+controller run at the same frequency (`amp_pm_table_deg`).
+
+The loop bench (`model/modelbench.py --loop`, bench `loop`) holds the
+model's loop against the transistors'. It breaks the loop at VCTL in the
+whole core at mid code (`benches/loop_gain.sp`, extracted sections): the
+sections' steering gates take the loop filter's VCTL plus twelve tones of
+0.7 mV from 4 to 64 kHz, the loop filter keeps a replica of their gate
+load, and T = -VCTL(filter)/VCTL(sections) is read at each tone over
+250 us of the settled loop. The same bench repeats the model's block runs
+at the corner and prints both margins (`pm_circuit_deg`, `pm_model_deg`),
+their difference (`pm_error_deg`) and the model's loop gain over the
+transistors' at their crossover (`loop_gain_ratio`). Rows hold these at
+tt, ss and ff and at ss with 1.98 V, where the detector's gain, and so
+the crossover, is highest.
 
 `make model` runs the bench at one corner (CORNER, TEMP and VDD as for
 `make ring`). `make trim` runs the same bench into `build/trim/`, since the
@@ -396,6 +412,7 @@ These commands do the work on a machine that has the tools below:
 make ring            # the whole circuit from enable at mid code, at tt (CORNER=ss, TEMP=-40, VDD=1.62 override)
 make model           # the model bench at one corner: block runs, the model's trim search, the ring at mid code and at the code found
 make trim            # the same bench into build/trim/, for its trim search and the ring at the code found
+make loop            # the amplitude loop's gain on transistors by injection at VCTL, against the model's
 make layout          # the drawn section into build/layout/vdba.gds and vdba.lef, and its picture into doc/vdba_layout.png
 make check           # measurement tests, the layout, signoff run on both configurations, then the pending list
 ```
