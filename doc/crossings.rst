@@ -1278,3 +1278,173 @@ At ``ss_hot`` and code 0 the start now settles within 200 us (203 us
 before). The ``cmfb`` bench at the five crossings gives at least 54.8
 degrees of margin (``ss_low_rc``) and a common-mode ring gain of at most
 0.23.
+
+Rerun after the amplitude loop change
+-------------------------------------
+
+The amplitude loop change (commit b2c6dfe: the squarer's tail rising with
+temperature, Rz of 4 MOhm with 8 pF, Cz of 0.12 pF, a 2.5 pF Miller
+capacitor and 1.5 pF on the detector's outputs) was run with ``make
+crossings`` on that circuit, nominal runs only, sections extracted and
+every other block from its schematic.
+
+Every own row of the blocks is met at every crossing except the section's
+ceiling gain, 1.096 at ``ss_hot`` and code 127, which stays listed in
+``signoff/pending``; the section itself did not change. The OTA's margin
+is at least 69.3 degrees in unity feedback and 63.2 degrees as the preset
+follower (both at ``ff_hot_low``), its DC gain at least 55.8 dB, and the
+detector balances within 99.97 to 100.53 mV.
+
+The ring with the fixed IREF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f (kHz)
+     - Amplitude (mV)
+     - THD (%)
+     - Settle (us)
+     - Highest envelope (mV)
+   * - ``ss``
+     - 0
+     - 53.5
+     - 107.4 to 107.4
+     - 1.16
+     - 133.3
+     - 107.4
+   * - ``ss``
+     - 64
+     - 123.2
+     - 107.9 to 107.9
+     - 0.69
+     - 112.1
+     - 107.4
+   * - ``ss``
+     - 127
+     - 161.2
+     - 108.2 to 108.2
+     - 0.42
+     - 117.1
+     - 106.6
+   * - ``ss_hot``
+     - 0
+     - 41.4
+     - 115.9 to 115.9
+     - 0.81
+     - 169.2
+     - 115.2
+   * - ``ss_hot``
+     - 64
+     - 95.4
+     - 116.4 to 116.4
+     - 0.39
+     - 133.6
+     - 114.9
+   * - ``ss_hot``
+     - 127
+     - 132.6
+     - 116.6 to 116.6
+     - 0.22
+     - 140.5
+     - 115.1
+   * - ``ff_hot_low``
+     - 0
+     - 47.8
+     - 86.9 to 86.9
+     - 0.76
+     - 121.7
+     - 88.7
+   * - ``ff_hot_low``
+     - 64
+     - 112.6
+     - 87.7 to 87.7
+     - 0.56
+     - 45.5
+     - 103.4
+   * - ``ff_hot_low``
+     - 127
+     - 159.0
+     - 87.8 to 87.8
+     - 0.40
+     - 38.9
+     - 115.3
+   * - ``ff_cold``
+     - 0
+     - 64.7
+     - 82.9 to 82.9
+     - 1.16
+     - 102.4
+     - 82.9
+   * - ``ff_cold``
+     - 64
+     - 148.8
+     - 83.0 to 83.0
+     - 1.03
+     - 35.7
+     - 83.0
+   * - ``ff_cold``
+     - 127
+     - 209.4
+     - 83.2 to 83.2
+     - 0.85
+     - 33.7
+     - 86.7
+   * - ``ss_low_rc``
+     - 0
+     - 67.5
+     - 80.7 to 80.7
+     - 0.85
+     - 113.9
+     - 81.6
+   * - ``ss_low_rc``
+     - 64
+     - 154.7
+     - 80.7 to 80.7
+     - 0.76
+     - 66.7
+     - 80.6
+   * - ``ss_low_rc``
+     - 127
+     - 202.5
+     - 80.9 to 80.9
+     - 0.64
+     - 53.4
+     - 80.7
+   * - ``ff_high_rc``
+     - 0
+     - 39.7
+     - 117.5 to 117.5
+     - 1.13
+     - 145.0
+     - 117.5
+   * - ``ff_high_rc``
+     - 64
+     - 91.7
+     - 118.4 to 118.4
+     - 0.65
+     - 96.1
+     - 117.9
+   * - ``ff_high_rc``
+     - 127
+     - 129.3
+     - 118.7 to 118.7
+     - 0.43
+     - 80.2
+     - 118.3
+
+Every crossing row is met: four outputs working in every case, settle at
+most 169.2 us (``ss_hot``, code 0, 199.85 us before) and the highest
+envelope at most 118.3 mV (``ff_high_rc``, code 127, 117.8 mV before).
+The same command also ran every case with the generator's IREF. Every
+case works with 94.7 to 98.1 mV and an envelope of at most 117.9 mV,
+except ``ff_high_rc`` at code 0, whose ring runs so slowly that the 0.3 ms
+window holds fewer than ten cycles and gives no figures, as before. At
+``ss_hot`` and code 0 that IREF settles in 221.4 us, which no row covers
+(285 us in the scratch analysis of commit aa3d9a4 above).
+
+The loop bench (``signoff sim crossings/crossings.toml loop --corner
+ff_cold,ss_low_rc,ss_hot`` on the same circuit) gives the amplitude loop
+65.9 degrees on transistors at ``ff_cold``, 64.7 degrees at ``ss_low_rc``
+and 64.1 degrees at ``ss_hot``, with the model within 3.4 degrees.
