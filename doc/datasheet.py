@@ -246,6 +246,12 @@ def netlist_of(spec, entries, sections_extracted):
         if figure in MODEL_RING_FIGURES:
             return "ring at model code" if sections_extracted else "schematic"
         return "model and ring" if figure == "f_error_pct" else "model"
+    if bench == "loop":
+        if figure == "pm_model_deg":
+            return "model"
+        if figure in ("pm_error_deg", "loop_gain_ratio"):
+            return "model and ring"
+        return "ring" if sections_extracted else "schematic"
     if bench == "logic":
         return "RTL"
     if bench == "flow":

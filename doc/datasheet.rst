@@ -120,56 +120,54 @@ DAC, so the IP can be fed in two ways:
      - 114.8
      - 0.39
    * - ``ss``
-     - 107.8
+     - 107.9
      - 123.2
      - 0.42
      - 95.8
      - 114.6
      - 0.37
    * - ``ff``
-     - 88.5
+     - 88.6
      - 114.5
      - 0.36
      - 97.9
      - 122.3
      - 0.40
    * - ``ss_low_rc``
-     - 80.6
-     - 156.3
+     - 80.7
+     - 154.7
      - 0.31
-     - 94.8
-     - 173.6
+     - 95.0
+     - 170.4
      - 0.37
    * - ``ss_hot``
-     - 116.2
-     - 95.3
+     - 116.4
+     - 95.4
      - 0.45
-     - 99.4
-     - 84.2
+     - 97.0
+     - 85.1
      - 0.37
    * - ``ff_high_rc``
-     - 118.9
-     - 90.3
+     - 118.4
+     - 91.7
      - 0.48
-     - 99.2
-     - 79.4
+     - 97.9
+     - 81.0
      - 0.40
    * - ``ff_cold``
      - 83.0
-     - 147.5
+     - 148.8
      - 0.34
-     - 97.3
-     - 164.0
+     - 97.4
+     - 165.1
      - 0.40
 
 The corners' figures come from the sign-off run of the ring bench
-(|run_table|), and the crossings' from ``make crossings-mismatch`` on
-commit 90b09bc, before the start-up work and the section's new signal pairs (nominal runs, recorded in the note Crossings), except
-``ss_hot`` with the fixed IREF, which did not finish there and comes from
-the crossing sweep on commit 5358891 (note Crossings). Every figure
-is from the whole circuit with extracted sections and every other block on
-its schematic. With the generator's IREF the
-mid-code frequency reaches 79.4 kHz at ``ff_high_rc``, below the 80 kHz
+(|run_table|), and the crossings' from ``make crossings`` on commit
+b2c6dfe (nominal runs at code 64 with each IREF, recorded in the note
+Crossings). Every figure is from the whole circuit with extracted sections
+and every other block on its schematic. With the generator's IREF the
+mid-code frequency falls to 81.0 kHz at ``ff_high_rc``, near the 80 kHz
 that the specification asks of the fixed IREF at its corners, and the trim
 search takes it to 100 kHz as at any other code.
 
@@ -311,7 +309,8 @@ has no resistor.
 
 Against 100 mV peak (70.7 mV rms) the band noise of one section is 64.7 dB
 down. These figures come from ``signoff sim records/records.toml noise
---corner tt --samples 0`` on commit e0e6e96.
+--corner tt --samples 0`` on commit f5700fc, whose section is that of
+commit e0e6e96.
 
 .. figure:: datasheet_noise.png
 

@@ -157,6 +157,9 @@ def test_netlist_follows_the_bench():
     assert datasheet.netlist_of({"figure": "model.f_trim_khz"}, [], True) == "model"
     assert datasheet.netlist_of({"figure": "model.f_code_khz"}, [], True) == "ring at model code"
     assert datasheet.netlist_of({"figure": "model.thd_trimmed_pct"}, [], True) == "ring at model code"
+    assert datasheet.netlist_of({"figure": "loop.pm_circuit_deg"}, schematic, True) == "ring"
+    assert datasheet.netlist_of({"figure": "loop.pm_model_deg"}, schematic, True) == "model"
+    assert datasheet.netlist_of({"figure": "loop.loop_gain_ratio"}, schematic, True) == "model and ring"
 
 
 # MODEL CURVE

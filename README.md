@@ -108,14 +108,16 @@ highest envelope of any output at 120 mV and the second start at 200 us.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit e0e6e96
+Every figure below comes from `.ci/run` on a clean clone of commit f5700fc
 with an empty HOME, which runs `signoff run` on `signoff/dunring.toml` and
 `signoff/vdba.toml`. It gave SIGNOFF OPEN for `signoff/dunring.toml`, where
 only `amplitude_mismatch`, listed in `signoff/pending`, fails, and SIGNOFF
-PASS for `signoff/vdba.toml`. The whole run took 24.7 minutes on 8 cores,
-within the 30 minutes that CI aims at. The same run on commit 5de604f, whose
-circuit is the same, gave the same figures and stopped on the pending row
-of `thd_trimmed`, which it met.
+PASS for `signoff/vdba.toml`. The whole run took 45.3 minutes on 8 cores,
+over the 30 minutes that CI aims at. The 42 ring runs alone took 217 CPU
+minutes. On the same machine and the same day, the ring bench at ss with
+its code and IREF cases took 365 s on the circuit of commit 8599695 and
+346 s on this one, so the new loop bench (12 CPU minutes) is the only part
+that this circuit adds. The CI run of commit e0e6e96 took 24.7 minutes.
 Every row of the specification is met. The datasheet (`doc/datasheet.rst`)
 holds the same figures for every row, with the netlist each one comes from
 and its plots. The ring rows run the whole
@@ -133,51 +135,57 @@ because most of their blocks are schematics.
 | Outputs working (function_tt, function) | 4 of 4 | 4 | 4 | 4 | ring |
 | Supply current (idd) | at most 65 uA, tt only | 62.3 uA | | | ring |
 | Frequency at mid code (f_mid) | 80 to 180 kHz | 116.5 kHz | 123.2 kHz | 114.5 kHz | ring |
-| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.70 deg | 0.82 deg | 0.65 deg | ring |
+| Phase spacing error, 10 samples (phase_spacing) | at most 3 deg | 0.71 deg | 0.82 deg | 0.66 deg | ring |
 | THD of each output (thd) | at most 2% | 0.62% | 0.69% | 0.57% | ring |
-| Amplitude (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.5 mV | ring |
-| Enable to 90% of amplitude (settle) | at most 200 us | 87 us | 128 us | 45 us | ring |
-| Miller OTA phase margin (ota_pm) | at least 55 deg | 71.8 deg | 91.1 deg | 59.7 deg | schematic |
-| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 59.3 deg | 50.3 deg | 60.9 deg | model |
-| Frequency after the trim search (trim) | 98 to 102 kHz | 100.4 kHz | 100.3 kHz | 100.5 kHz | model |
-| Ring at the code found (code_transfer) | 95 to 105 kHz | 100.0 kHz | 99.7 kHz | 99.9 kHz | ring |
+| Amplitude (amplitude) | 80 to 120 mV | 99.7 mV | 107.9 mV | 88.6 mV | ring |
+| Enable to 90% of amplitude (settle) | at most 200 us | 84 us | 112 us | 46 us | ring |
+| Miller OTA phase margin (ota_pm) | at least 55 deg | 84.8 deg | 76.7 deg | 69.4 deg | schematic |
+| Amplitude loop phase margin (amp_loop_pm) | at least 45 deg | 63.2 deg | 61.3 deg | 56.3 deg | model |
+| Frequency after the trim search (trim) | 98 to 102 kHz | 100.4 kHz | 100.3 kHz | 99.6 kHz | model |
+| Ring at the code found (code_transfer) | 95 to 105 kHz | 100.0 kHz | 99.7 kHz | 99.0 kHz | ring |
 | Model against ring, mid code and code found (model_agreement) | at most 3% | 0.35% | 0.62% | 0.67% | model and ring |
 | CMFB phase margin (cmfb_pm) | at least 45 deg | 59.3 deg | 59.7 deg | 58.1 deg | extracted section |
 | Trim logic testbench failures (logic_bench) | 0 | 0 | | | RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
 | Flow violations (route) | 0 | 0 | | | gates |
-| Slack, slow and fast Liberty, 5% derate (slack_slow, slack_fast) | at least 0 ns | 0.164 ns, 0.124 ns | | | gates |
+| Slack, slow and fast Liberty, 5% derate (slack_slow, slack_fast) | at least 0 ns | 0.167 ns, 0.125 ns | | | gates |
 | Section -45 degree point at mid code (vdba f45) | 80 to 180 kHz | 116.7 kHz | 127.1 kHz | 113.3 kHz | extracted section |
 | Area of the drawn section (area) | reported | 33,201 um2 (392.2 x 84.7 um) | | | layout |
 | THD, stretch | at most 1% | 0.62% | 0.69% | 0.57% | ring |
-| Phase spacing, stretch | at most 1 deg | 0.70 deg | 0.82 deg | 0.65 deg | ring |
+| Phase spacing, stretch | at most 1 deg | 0.71 deg | 0.82 deg | 0.66 deg | ring |
 
-The trim search on the model lands within 0.6% of 100 kHz at every
-corner, and the ring on transistors runs within 0.4% of 100 kHz at the code
-found. The project's own rows, from its design review, are in the
-datasheet. One is missed and listed in `signoff/pending`:
+The trim search on the model lands within 0.4% of 100 kHz at every
+corner, and the ring on transistors runs within 1.1% of 100 kHz at the code
+found (codes 45, 38 and 46 at tt, ss and ff). The project's own rows, from
+its design review, are in the datasheet. One is missed and listed in
+`signoff/pending`:
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| THD with mismatch (thd_mismatch) | at most 1.5% | 0.69% | 0.84% | 0.63% |
-| THD at the code found (thd_trimmed), codes 45, 38 and 47 | at most 1% | 0.69% | 0.82% | 0.62% |
-| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 96.8 to 103.7 mV | 105.5 to 111.8 mV | 84.3 to 93.1 mV, missed |
+| THD with mismatch (thd_mismatch) | at most 1.5% | 0.83% | 0.98% | 0.64% |
+| THD at the code found (thd_trimmed) | at most 1% | 0.69% | 0.82% | 0.63% |
+| Amplitude with mismatch (amplitude_mismatch) | 85 to 115 mV | 96.8 to 103.7 mV | 105.5 to 111.9 mV | 84.5 to 93.1 mV, missed |
 | Amplitude with a bias generator's IREF (amplitude_tracking) | 90 to 110 mV | 97.4 mV | 95.8 mV | 97.9 mV |
-| Settle with mismatch (settle_mismatch) | at most 200 us | 115 us | 148 us | 56 us |
-| Highest envelope from enable, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.4 mV | 107.4 mV | 118.6 mV |
-| Highest envelope over a start and a restart after 20 us low (restart_overshoot) | at most 120 mV | 104.9 mV | 117.3 mV | 102.6 mV |
-| Second enable to 90% of amplitude (restart_settle) | at most 200 us | 84 us | 128 us | 45 us |
-| OTA preset follower, detector and ring as loads (ota_preset_pm) | at least 55 deg | 67.7 deg | 83.2 deg | 58.3 deg |
+| Settle with mismatch (settle_mismatch) | at most 200 us | 106 us | 125 us | 57 us |
+| Highest envelope from enable, codes 0 and 127 (start_overshoot) | at most 120 mV | 99.4 mV | 107.4 mV | 118.1 mV |
+| Highest envelope over a start and a restart after 20 us low (restart_overshoot) | at most 120 mV | 105.5 mV | 118.1 mV | 103.1 mV |
+| Second enable to 90% of amplitude (restart_settle) | at most 200 us | 82 us | 113 us | 45 us |
+| OTA preset follower, detector and ring as loads (ota_preset_pm) | at least 55 deg | 75.7 deg | 96.1 deg | 63.4 deg |
+| Amplitude loop margin on transistors, mid code (amp_loop_pm_circuit) | at least 45 deg | 66.3 deg | 58.0 deg | 58.9 deg |
+| The same at ss, 1.98 V and -40 C (amp_loop_pm_circuit_high_supply) | at least 45 deg | | 52.5 deg | |
+| Model's margin at ss, 1.98 V and -40 C (amp_loop_pm_model_high_supply) | at least 45 deg | | 52.7 deg | |
+| Model's margin less the transistors' (amp_loop_model_margin, and _high_supply at ss, 1.98 V) | -5 to 5 deg | -3.2 deg | 0.0 and 0.2 deg | -0.6 deg |
+| Model's loop gain over the transistors' at their crossover (amp_loop_model_gain, and _high_supply) | 0.85 to 1.15 | 0.96 | 0.93 and 0.93 | 0.96 |
 | Supply with EN low, logic pins static (idd_en_low) | printed | 1.0 nA | 0.8 nA | 8.6 nA |
 | Loaded section against the ring, codes 0, 64, 127 (section_loaded_f) | at most 2% | | 0.09% to 0.20% | |
 
-Two own rows now stand close to their limits. The start at ff and code 127
-peaks at 118.6 mV, because the new signal pairs no longer compress the ring
-gain as the amplitude passes 100 mV (`doc/failures.rst`, Signal pairs). The
-restart bench peaks at 117.3 mV at ss in the cycles after EN falls, which
-we trace to the z pull-downs taking the common mode down while the ring
-still runs
-(`doc/failures.rst`, "Disable transient of the z pull-downs").
+Two own rows stand close to their limits. The start at ff and code 127
+peaks at 118.1 mV, because the signal pairs no longer compress the ring
+gain as the amplitude passes 100 mV (`doc/failures.rst`, Signal pairs).
+The restart bench peaks at 118.1 mV at ss in the cycles after EN falls,
+which we trace to the z pull-downs taking the common mode down while the
+ring still runs (`doc/failures.rst`, "Disable transient of the z
+pull-downs").
 
 The drawn section passes the kit's DRC decks (KLayout and Magic's full
 rules), matches its schematic in LVS (109 devices, 12 ports) and has a LEF
@@ -185,17 +193,19 @@ view that signoff checks. The four planted faults (two in circuits, one in
 the layout, one in the logic) are each caught.
 
 The crossing corners, the code extremes and the mismatch runs at the
-crossings with both uses of IREF are recorded in `doc/crossings.rst`, last
-on commit aa3d9a4, before the section's new signal pairs, of which only a
-few crossing cases were run (the same file). At every crossing and at codes 0, 64 and 127 the ring
-starts with four outputs working, settles within 199.85 us (ss, 85 C,
-code 0, with no margin) and peaks at most at 117.8 mV. Every mismatch
-sample at every crossing finishes, since the z nodes are pulled to VSS
-while EN is low (the ff, -40 C samples on commit c0dc3ff). Still listed in
+crossings with both uses of IREF are recorded in `doc/crossings.rst`. The
+blocks and the ring at codes 0, 64 and 127 were last run on the amplitude
+loop change (commit b2c6dfe): at every crossing and code the ring starts
+with four outputs working, settles within 169.2 us (ss, 85 C, code 0) and
+peaks at most at 118.3 mV, and the loop bench gives 64.1 to 65.9 degrees
+at `ss_hot`, `ss_low_rc` and `ff_cold`. The mismatch runs at the
+crossings were last run on commit aa3d9a4, with the ff, -40 C samples again
+on c0dc3ff, and every sample finished there. Still listed in
 `signoff/pending` are the amplitude with mismatch and the fixed IREF at the
 crossings (77.8 to 120.8 mV, which the bias generator's IREF holds within
-92.4 to 100.4 mV), two samples at ss, 85 C with the generator's IREF that settle in 202 and
-204 us, and the section's ceiling gain of 1.099 at ss, 85 C and code 127.
+92.4 to 100.4 mV), two samples at ss, 85 C with the generator's IREF that
+settle in 202 and 204 us, both from those mismatch runs, and the section's
+ceiling gain of 1.096 at ss, 85 C and code 127.
 
 With the trim logic in the deck through d_cosim, ngspice lowers its
 truncation tolerance from 7 to 1, which doubled the Newton iterations of
