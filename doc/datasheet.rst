@@ -343,6 +343,9 @@ What was not run
   start overshoots, so EN must rise after the supply is inside its range.
   A 20 us EN pulse low is the restart bench in CI; shorter pulses
   were not run.
+- The amplitude loop's margin on transistors (bench ``loop``) is taken at
+  mid code only. Codes 0 and 127 were not run, and the envelope's growth,
+  and so the loop gain, scales with the ring frequency.
 - Only the ring section is drawn and extracted. Every other block is
   simulated from its schematic with estimated wire loads.
 - The trim logic runs as RTL in Icarus beside the transistors. Its gate
