@@ -28,7 +28,8 @@ class RecordError(Exception):
 
 # RECORD
 
-def read_record(path):
+def read_columns(path, columns):
+    """Rows of a wrdata record under a header of the given columns, time first and rising."""
     if not os.path.isfile(path):
         raise RecordError(f"no record at {path}")
     with open(path) as handle:
@@ -37,13 +38,13 @@ def read_record(path):
         raise RecordError(f"{path} is empty")
 
     header = lines[0].split()
-    if header != COLUMNS:
-        raise RecordError(f"{path}: columns {header}, expected {COLUMNS}")
+    if header != columns:
+        raise RecordError(f"{path}: columns {header}, expected {columns}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
+        if len(fields) != len(columns):
             raise RecordError(f"{path} line {number}: {len(fields)} fields")
         try:
             rows.append([float(field) for field in fields])
@@ -54,7 +55,11 @@ def read_record(path):
         raise RecordError(f"{path}: too short or not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise RecordError(f"{path}: time does not increase")
+    return data
 
+
+def read_record(path):
+    data = read_columns(path, COLUMNS)
     return {
         "time": data[:, 0],
         "en": data[:, 1],

@@ -219,11 +219,11 @@ def controller_deck(header, netlist, mode, amplitude=AMP_V):
     for k in range(1, 5):
         text += pmos_diode(f"mf{k}_", f"f{k}", 4, 4)
     text += pmos_diode("mslc_", "islc", 4, 4)
-    levels = []
+    shares = []
     for k in range(4):
         share = math.cos(math.radians(SNAPSHOT_DEG - 45.0 * k)) / 2.0
         level = share * held
-        levels.append(share)
+        shares.append(share)
         ac = "" if mode != "ac" else f" ac {abs(share):.6f} {0 if share >= 0 else 180}"
         acn = "" if mode != "ac" else f" ac {abs(share):.6f} {180 if share >= 0 else 0}"
         text += f"vw{k + 1}p sw{k + 1}p 0 dc {VCM_V + level:.6f}{ac}\n"
@@ -244,7 +244,7 @@ def controller_deck(header, netlist, mode, amplitude=AMP_V):
         text += "ac dec 50 1 1meg\nlet kc = v(vctl)\nwrdata controller.dat kc\n"
     elif mode == "balance":
         for amp_mv in BALANCE_MV:
-            for k, share in enumerate(levels):
+            for k, share in enumerate(shares):
                 text += f"alter vw{k + 1}p dc={VCM_V + share * amp_mv / 1e3:.6f}\n"
                 text += f"alter vw{k + 1}n dc={VCM_V - share * amp_mv / 1e3:.6f}\n"
             text += f"op\necho \"BALANCE {amp_mv:.1f} $&v(vdet) $&v(vrep)\"\n"
@@ -386,23 +386,10 @@ def tone_response(time, signal, freqs, start, length, step=50e-9):
 
 
 def read_loop_record(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"no loop record at {path}")
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != LOOP_COLUMNS:
-        raise BenchError(f"{path}: columns {lines[0].split() if lines else []}, expected {LOOP_COLUMNS}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(LOOP_COLUMNS):
-            raise BenchError(f"{path} line {number}: {len(fields)} fields")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path} line {number}: not a number") from None
-    data = np.array(rows)
-    if len(data) < 100 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: too short, not finite or not ascending")
+    try:
+        data = ringmeas.read_columns(path, LOOP_COLUMNS)
+    except ringmeas.RecordError as error:
+        raise BenchError(f"loop record: {error}") from None
     return {name: data[:, k] for k, name in enumerate(LOOP_COLUMNS)}
 
 

@@ -26,6 +26,15 @@ module dunring_trim_reset;
   always #(CLOCK_HALF_NS) if (clocks_on) clk32k = ~clk32k;
   always #(SLICE_HALF_NS) if (clocks_on) slice = ~slice;
 
+  // Flags each output bit, DONE on top, seen as X or Z, and names it once.
+  task automatic mark_unknown(input logic [7:0] outputs, input string when, inout logic [7:0] seen);
+    for (int i = 0; i < 8; i++)
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
+        if (!seen[i]) $display("unknown output bit %0d %s", i, when);
+        seen[i] = 1'b1;
+      end
+  endtask
+
   // SHORT RESET WITH EN AND TRIM LOW
   // A second instance starts with EN and TRIM low and takes a RST_N pulse
   // shorter than a reference period, before the first reference edge, with
@@ -52,13 +61,7 @@ module dunring_trim_reset;
   always #(SLICE_HALF_NS) short_slice = ~short_slice;
 
   task automatic short_sample(input string when);
-    logic [7:0] outputs;
-    outputs = {short_done, short_code};
-    for (int i = 0; i < 8; i++)
-      if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
-        if (!short_unknown[i]) $display("unknown output bit %0d %s (short reset)", i, when);
-        short_unknown[i] = 1'b1;
-      end
+    mark_unknown({short_done, short_code}, {when, " (short reset)"}, short_unknown);
   endtask
 
   initial begin
@@ -76,13 +79,7 @@ module dunring_trim_reset;
   end
 
   task automatic sample(input string when);
-    logic [7:0] outputs;
-    outputs = {done, code};
-    for (int i = 0; i < 8; i++)
-      if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
-        if (!unknown[i]) $display("unknown output bit %0d %s", i, when);
-        unknown[i] = 1'b1;
-      end
+    mark_unknown({done, code}, when, unknown);
   endtask
 
   initial begin
