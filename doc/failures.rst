@@ -755,7 +755,8 @@ tree, and from development decks: the core from enable at the named code
 (``benches/ring_code.sp`` run alone), and the loop's transfer rebuilt from
 the ring's measured envelope response and AC runs of the controller deck
 with changed cells, which read within 1 degree of the injection runs on
-the same cells.
+the same cells. Every run has the drawn section's extracted netlist and
+every other block from its schematic.
 
 Loop margin at ss and 1.98 V
    The loop bench on the circuit of commit 2bbead0 gave 57.1, 33.7 and

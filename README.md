@@ -195,7 +195,8 @@ the layout, one in the logic) are each caught.
 The crossing corners, the code extremes and the mismatch runs at the
 crossings with both uses of IREF are recorded in `doc/crossings.rst`. The
 blocks and the ring at codes 0, 64 and 127 were last run on the amplitude
-loop change (commit b2c6dfe): at every crossing and code the ring starts
+loop change (commit b2c6dfe), with extracted sections and every other
+block from its schematic: at every crossing and code the ring starts
 with four outputs working, settles within 169.2 us (ss, 85 C, code 0) and
 peaks at most at 118.3 mV, and the loop bench gives 64.1 to 65.9 degrees
 at `ss_hot`, `ss_low_rc` and `ff_cold`. The mismatch runs at the
